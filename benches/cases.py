@@ -13,29 +13,87 @@ from benches import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
-RF_AMPLITUDE = "63.2m"
+TONE_LO      = 2.4e9
 OFF_OFFSET   = 10e6
+RIPPLE       = 30e-3
+TONE_DBM     = -20.0
+FRAME_PHASE  = "045"
+P1DB_PHASE   = "045"
+RELTOL       = 1e-3
+DAC_LINES    = 31
+TABLE        = ROOT / "logic" / "bhanu_coefficients.svh"
 
 # ------------------------------------------------------------------
-# Cases of each bench: name and parameter changes
+# Stimulus values
 # ------------------------------------------------------------------
+
+def amplitude(dbm):
+    return f"{measure.open_circuit_amplitude(dbm):.6g}"
+
 
 def phase_cases(prefix, offset):
     frequency = "{flo}" if offset == 0 else f"{{flo + {offset:g}}}"
-    return [(f"{prefix}_{phase}", {"arf": RF_AMPLITUDE, "prf": str(int(phase)), "frf": frequency})
+    return [(f"{prefix}_{phase}", {"arf": amplitude(TONE_DBM), "prf": str(int(phase)), "frf": frequency})
             for phase in measure.PHASES]
 
 
+def tone_case(name, dbm, phase):
+    return name, {"arf": amplitude(dbm), "prf": str(int(phase)), "frf": "{flo}"}
+
+
+def p1db_case(dbm):
+    return tone_case(measure.p1db_name(dbm).removesuffix(".dat"), dbm, P1DB_PHASE)
+
+
+AT_TONE_LO = {"flo": f"{TONE_LO:g}"}
+
 BENCHES = {
-    "band": [("zero", {})] + phase_cases("on", 0),
-    "tone": [("zero", {})] + phase_cases("on", 0) + phase_cases("off", OFF_OFFSET),
+    "band":  ({}, phase_cases("on", 0)),
+    "tone":  (AT_TONE_LO, phase_cases("on", 0) + phase_cases("off", OFF_OFFSET)),
+    "zero":  (AT_TONE_LO, [("quiet", {}),
+                           ("ripple_000", {"aripple": f"{RIPPLE:g}", "pripple": "0"}),
+                           ("ripple_090", {"aripple": f"{RIPPLE:g}", "pripple": "90"})]),
+    # A whole 40-cycle reset first, and the next reset after the hold,
+    # so the power covers a frame that recharges the loads.
+    "frame": (AT_TONE_LO | {"nreset": "40", "nextreset": "1"},
+              [tone_case("frame", TONE_DBM, FRAME_PHASE)]),
+    "p1db":  (AT_TONE_LO, [p1db_case(dbm) for dbm in measure.P1DB_FIRST]),
 }
 
-DEFAULTS = {"arf": "0", "frf": "{flo}", "prf": "0", "aripple": "0", "pripple": "0", "bw": "4meg"}
+DEFAULTS = {"arf": "0", "frf": "{flo}", "prf": "0", "aripple": "0", "pripple": "0", "bw": "4meg",
+            "nreset": "2", "nextreset": "0", "sel0": "0", "sel1": "0"}
 
 
 class CaseError(Exception):
     pass
+
+
+# ------------------------------------------------------------------
+# Start state
+# ------------------------------------------------------------------
+
+def first_code(path=TABLE):
+    """table[0] of the generated coefficient table, which the DAC holds in reset."""
+    path = Path(path)
+    if not path.is_file():
+        raise CaseError(f"{path} is missing")
+    found = re.search(r"5'd0\s*:\s*coefficient\s*=\s*5'd(\d+)\s*;", path.read_text())
+    if not found:
+        raise CaseError(f"{path}: no entry for index 0")
+    return int(found.group(1))
+
+
+def reset_state(code, sel):
+    """Driver outputs in reset: DAC lines at code, reset switches on, tail on, sel's loads."""
+    levels = {f"on{unit}": unit < code for unit in range(DAC_LINES)}
+    for bank in (1, 2, 3):
+        levels[f"en{bank}"] = not sel >= bank
+    levels["rst_g"] = False
+    levels["hold_n"] = True
+    conditions = [f"v(xdut.{line})={'{vdd}' if high else '0'}" for line, high in levels.items()]
+    conditions += ["v(xdut.out_p)={vdd}", "v(xdut.out_n)={vdd}"]
+    return "\n".join(".ic " + " ".join(conditions[start:start + 8])
+                     for start in range(0, len(conditions), 8))
 
 
 # ------------------------------------------------------------------
@@ -61,25 +119,37 @@ def local_sources(folder):
     (folder / "stimulus.spice").write_text(stimulus)
 
 
-def deck(name, changes, header, netlist):
-    values = DEFAULTS | changes
+def deck(name, values, header, netlist, start, convergence):
     params = "\n".join(f".param {key} = {value}" for key, value in values.items())
+    scale, reltol = (0.5, RELTOL / 2) if convergence else (1, RELTOL)
     return f"""Bhanu case {name}
 .include {header}
 .include {netlist}
+.option method=trap reltol={reltol:g}
 {params}
+* The step bound is 20 ps up to a 1 GHz LO, then a fiftieth of the LO
+* period, at most 100 ps.
+.param tmax = {{{scale:g}*max(20p, min(100p, 0.02/flo))}}
+{start}
 .include stimulus.spice
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save if_p if_n xdut.out_p xdut.out_n rst_n clk VDD vdd#branch
 run
 let vif = v(if_p) - v(if_n)
 let vload = v(xdut.out_p) - v(xdut.out_n)
 let rstn = v(rst_n)
 let clk = v(clk)
-linearize vif vload rstn clk
-wrdata {name}.dat vif vload rstn clk
+let below_p = v(VDD) - v(xdut.out_p)
+let below_n = v(VDD) - v(xdut.out_n)
+let vsupply = v(VDD)
+let isupply = -i(vdd)
+linearize vif vload rstn clk below_p below_n vsupply isupply
+wrdata {name}.dat vif vload rstn clk below_p below_n vsupply isupply
+rusage time
+rusage totiter
 quit
 .endc
 .end
@@ -90,16 +160,25 @@ quit
 # Runs
 # ------------------------------------------------------------------
 
-def run_case(folder, name, changes, header, netlist):
-    (folder / f"{name}.sp").write_text(deck(name, changes, header, netlist))
+def run_case(folder, name, values, header, netlist, start, convergence):
+    (folder / f"{name}.sp").write_text(deck(name, values, header, netlist, start, convergence))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    problems = re.findall(r"(?im)^(?:error.*|.*mismatched xspice.*|.*simulation interrupted.*|.*timestep too small.*)$", text)
+    problems = re.findall(r"(?im)^(?:error.*|.*mismatched xspice.*|.*simulation interrupted.*|.*timestep too small.*"
+                          r"|.*no such vector.*|.*doAnalyses: .*)$", text)
     if done.returncode != 0 or problems or not (folder / f"{name}.dat").is_file():
         reason = problems[0] if problems else f"exit code {done.returncode}"
         raise CaseError(f"case {name} failed: {reason.strip()}; see {log}")
+
+
+def run_cases(pool, cases, context):
+    jobs = [pool.submit(run_case, context["folder"], name, context["base"] | changes, context["header"],
+                        context["netlist"], context["start"], context["convergence"])
+            for name, changes in cases]
+    for job in jobs:
+        job.result()
 
 
 def main(arguments):
@@ -114,14 +193,21 @@ def main(arguments):
         print(f"cases: {missing} is not set; run through signoff", file=sys.stderr)
         return 2
 
+    overrides, cases = BENCHES[bench]
+    base = DEFAULTS | overrides
+    sel = int(base["sel0"] != "0") + 2 * int(base["sel1"] != "0")
+    workers = int(os.environ.get("BHANU_CASE_JOBS", "1"))
+    convergence = os.environ.get("BHANU_CONVERGENCE") == "1"
+
     try:
         local_sources(folder)
-        workers = int(os.environ.get("BHANU_CASE_JOBS", "1"))
+        context = {"folder": folder, "base": base, "header": header, "netlist": netlist,
+                   "start": reset_state(first_code(), sel), "convergence": convergence}
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            jobs = [pool.submit(run_case, folder, name, changes, header, netlist) for name, changes in BENCHES[bench]]
-            for job in jobs:
-                job.result()
-    except CaseError as error:
+            run_cases(pool, cases, context)
+            if bench == "p1db":
+                run_cases(pool, [p1db_case(measure.p1db_next(folder))], context)
+    except (CaseError, measure.MeasurementError) as error:
         print(f"cases: {error}", file=sys.stderr)
         return 1
 

@@ -15,6 +15,10 @@ MINIMUM_ROWS   = 10
 
 PHASES = ("000", "045", "090", "135")
 
+P1DB_FIRST     = (-20.0, -12.0)
+P1DB_STEP      = 4.0
+COMPRESSION_DB = -1.0
+
 
 class MeasurementError(Exception):
     pass
@@ -121,9 +125,28 @@ def held_value(record, column):
     return float(interval_mean(record["time"], record[column], start, last_fall))
 
 
-def largest_output(held_cases, held_zero):
-    outputs = np.asarray(held_cases, dtype=float) - held_zero
-    return float(np.max(np.abs(outputs)))
+def window_start(record):
+    """First rising clock edge after rst_n rises, where the reset switches open."""
+    rises = crossings(record["time"], record["rstn"], rising=True)
+    if len(rises) == 0:
+        raise MeasurementError("rstn has no rising edge")
+    edges = crossings(record["time"], record["clk"], rising=True)
+    later = edges[edges > rises[0]]
+    if len(later) == 0:
+        raise MeasurementError("clk has no rising edge after rstn rises")
+    return float(later[0])
+
+
+def start_distance(record):
+    """Largest distance of either load from VDD as the window opens."""
+    at = window_start(record)
+    return float(max(abs(np.interp(at, record["time"], record[column])) for column in ("below_p", "below_n")))
+
+
+def largest_output(held_cases):
+    if len(held_cases) == 0:
+        raise MeasurementError("no case to take the largest output of")
+    return float(np.max(np.abs(np.asarray(held_cases, dtype=float))))
 
 
 def rejection_db(on, off):
@@ -139,7 +162,7 @@ def supply_figure(held_ripple_000, held_ripple_090, held_quiet):
 def frame_power(record):
     period = clock_period(record)
     time = record["time"]
-    power = record["vdd"] * record["ivdd"]
+    power = record["vsupply"] * record["isupply"]
 
     # Prefer the falling edges, then fall back to the rising ones when the
     # record starts inside a reset.
@@ -154,12 +177,42 @@ def frame_power(record):
     raise MeasurementError("record holds no complete 80-cycle frame")
 
 
+def compression_point(points):
+    """Input power where the gain has fallen 1 dB from that of the weakest input.
+
+    points are (input dBm, held output over input amplitude). Returns the
+    power found between two points, or the strongest input and True where
+    the gain never falls 1 dB, which makes it a lower bound.
+    """
+    if len(points) < 2:
+        raise MeasurementError("compression needs at least two input powers")
+    points = sorted(points)
+    powers = np.array([power for power, _ in points])
+    gains = np.array([gain for _, gain in points])
+    if len(set(powers)) != len(powers):
+        raise MeasurementError("compression points repeat an input power")
+    if not np.all(gains > 0):
+        raise MeasurementError("compression needs positive gains")
+
+    deficit = 20 * np.log10(gains / gains[0])
+    for index in range(1, len(points)):
+        if deficit[index] <= COMPRESSION_DB:
+            before, after = deficit[index - 1], deficit[index]
+            share = (COMPRESSION_DB - before) / (after - before)
+            return float(powers[index - 1] + share * (powers[index] - powers[index - 1])), False
+    return float(powers[-1]), True
+
+
+def open_circuit_amplitude(dbm):
+    return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
 # ------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------
 
-SIGNAL_COLUMNS = ("time", "vif", "vload", "rstn", "clk")
-SUPPLY_COLUMNS = ("time", "vdd", "ivdd", "rstn", "clk")
+SIGNAL_COLUMNS = ("time", "vif", "vload", "rstn", "clk", "below_p", "below_n")
+SUPPLY_COLUMNS = ("time", "vsupply", "isupply", "rstn", "clk")
 
 
 def load(folder, name, columns):
@@ -167,18 +220,43 @@ def load(folder, name, columns):
     return path, read_record(path, columns)
 
 
-def held(folder, name, column):
-    path, record = load(folder, name, SIGNAL_COLUMNS)
+def measured(folder, name, figure, columns=SIGNAL_COLUMNS):
+    path, record = load(folder, name, columns)
     try:
-        return held_value(record, column)
+        return figure(record)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
 
 
+def held(folder, name, column):
+    return measured(folder, name, lambda record: held_value(record, column))
+
+
+def start(folder, names):
+    return max(measured(folder, name, start_distance) for name in names)
+
+
+def phase_names(prefix):
+    return [f"{prefix}_{phase}.dat" for phase in PHASES]
+
+
 def phase_outputs(folder, prefix, column):
-    zero = held(folder, "zero.dat", column)
-    cases = [held(folder, f"{prefix}_{phase}.dat", column) for phase in PHASES]
-    return largest_output(cases, zero)
+    return largest_output([held(folder, name, column) for name in phase_names(prefix)])
+
+
+def p1db_name(dbm):
+    return f"p1db_{'m' if dbm < 0 else 'p'}{abs(dbm):g}.dat"
+
+
+def p1db_gain(folder, dbm):
+    return abs(held(folder, p1db_name(dbm), "vif")) / open_circuit_amplitude(dbm)
+
+
+def p1db_next(folder):
+    """Third input power: a step up where the first two are within 1 dB, else a step down."""
+    weak, strong = P1DB_FIRST
+    deficit = 20 * np.log10(p1db_gain(folder, strong) / p1db_gain(folder, weak))
+    return strong + P1DB_STEP if deficit > COMPRESSION_DB else strong - P1DB_STEP
 
 
 def tone_bench(folder):
@@ -189,7 +267,7 @@ def tone_bench(folder):
         ("off_mv",       1e3 * off),
         ("rejection_db", rejection_db(on, off)),
         ("on_load_mv",   1e3 * phase_outputs(folder, "on", "vload")),
-        ("zero_mv",      1e3 * held(folder, "zero.dat", "vif")),
+        ("start_mv",     1e3 * start(folder, phase_names("on") + phase_names("off"))),
     ]
 
 
@@ -197,25 +275,37 @@ def band_bench(folder):
     return [
         ("on_mv",      1e3 * phase_outputs(folder, "on", "vif")),
         ("on_load_mv", 1e3 * phase_outputs(folder, "on", "vload")),
+        ("start_mv",   1e3 * start(folder, phase_names("on"))),
     ]
 
 
 def zero_bench(folder):
-    quiet = held(folder, "zero.dat", "vif")
-    ripple_000 = held(folder, "ripple_000.dat", "vif")
-    ripple_090 = held(folder, "ripple_090.dat", "vif")
+    names = ("quiet.dat", "ripple_000.dat", "ripple_090.dat")
+    quiet, ripple_000, ripple_090 = (held(folder, name, "vif") for name in names)
     return [
         ("offset_mv", 1e3 * quiet),
         ("psr_mv",    1e3 * supply_figure(ripple_000, ripple_090, quiet)),
+        ("start_mv",  1e3 * start(folder, names)),
     ]
 
 
 def frame_bench(folder):
-    path, record = load(folder, "frame.dat", SUPPLY_COLUMNS)
-    try:
-        return [("power_mw", 1e3 * frame_power(record))]
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    return [
+        ("power_mw", 1e3 * measured(folder, "frame.dat", frame_power, SUPPLY_COLUMNS)),
+        ("held_mv",  1e3 * held(folder, "frame.dat", "vif")),
+        ("start_mv", 1e3 * start(folder, ["frame.dat"])),
+    ]
+
+
+def p1db_bench(folder):
+    third = p1db_next(folder)
+    powers = list(P1DB_FIRST) + [third]
+    point, bounded = compression_point([(dbm, p1db_gain(folder, dbm)) for dbm in powers])
+    return [
+        ("input_dbm",   point),
+        ("lower_bound", float(bounded)),
+        ("start_mv",    1e3 * start(folder, [p1db_name(dbm) for dbm in powers])),
+    ]
 
 
 BENCHES = {
@@ -223,6 +313,7 @@ BENCHES = {
     "band":  band_bench,
     "zero":  zero_bench,
     "frame": frame_bench,
+    "p1db":  p1db_bench,
 }
 
 

@@ -6,13 +6,19 @@
 .include ../design/bhanu.spice
 
 * ------------------------------------------------------------------- frame ---
-* One short reset of 5 cycles, then the 32-cycle window, the 8-cycle hold and
-* the start of the next reset. rst_n moves 0.2 ns after a falling clock edge.
+* The run starts in the state that a full reset leaves (the case deck holds
+* the driver outputs and the loads there at the operating point). The first
+* rising clock edge is at 0.1 ns, so the sequencer takes over within 0.4 ns.
+* After nreset cycles of reset come the 32-cycle window and the 8-cycle hold.
+* rst_n moves 0.2 ns after a falling clock edge. A bench stops just after
+* rst_n falls, or with tstop at the end of the next reset.
 .param tclk   = {1/(32*bw)}
-.param trise  = {5.5*tclk + 0.2n}
-.param tfall  = {45.5*tclk + 0.2n}
-.param tstop  = {tfall + 3n}
-.tran 50p {tstop}
+.param tedge  = 0.1n
+.param trise  = {tedge + (nreset - 0.5)*tclk + 0.2n}
+.param tfall  = {trise + 40*tclk}
+.param tnext  = {tfall + 40*tclk}
+.param tstop  = {tfall + 0.3n + nextreset*40*tclk}
+.tran {tmax} {tstop} 0 {tmax}
 
 * ---------------------------------------------------------------- supplies ---
 vdd    vdd_s  0      dc {vdd} sin({vdd} {aripple} 50meg 0 0 {pripple})
@@ -21,18 +27,24 @@ ibias  0      ibias  10u
 rbias  ibias  0      1meg
 
 * ---------------------------------------------------------------------- LO ---
-vlop   lo_s_p 0      pulse(0 0.9 0 40p 40p {0.5/flo - 40p} {1/flo})
-vlon   lo_s_n 0      pulse(0.9 0 0 40p 40p {0.5/flo - 40p} {1/flo})
+* Square waves with tanh edges: 40 ps from 10 to 90% (atanh(0.8) = 1.0986),
+* and no corners, which would each cost the transient a breakpoint.
+.param twopi  = 6.283185307
+.param klo    = {2.197/(twopi*flo*40p)}
+.param kclk   = {2.197/(twopi*100p/tclk)}
+blop   lo_s_p 0      v = {0.45 + 0.45*tanh(klo*sin(2*pi*flo*time))}
+blon   lo_s_n 0      v = {0.45 - 0.45*tanh(klo*sin(2*pi*flo*time))}
 rlop   lo_s_p lo_p   50
 rlon   lo_s_n lo_n   50
 
 * ----------------------------------------------------------- window clock ---
-vclk   clk_s  0      pulse(0 {vdd} {0.5*tclk} 100p 100p {0.5*tclk - 100p} {tclk})
+bclk   clk_s  0      v = {0.5*vdd*(1 + tanh(kclk*sin(2*pi*(time - tedge)/tclk)))}
 rclk   clk_s  clk    50
-vrst   rst_s  0      pwl(0 0 {trise} 0 {trise + 100p} {vdd} {tfall} {vdd} {tfall + 100p} 0)
+vrst   rst_s  0      pwl(0 0 {trise} 0 {trise + 100p} {vdd} {tfall} {vdd} {tfall + 100p} 0
++                        {tnext} 0 {tnext + 100p} {vdd})
 rrst   rst_s  rst_n  50
-vsel0  sel0   0      0
-vsel1  sel1   0      0
+vsel0  sel0   0      {sel0}
+vsel1  sel1   0      {sel1}
 
 * ---------------------------------------------------------------------- RF ---
 * Floating 50 ohm source, 63.2 mV peak open circuit for -20 dBm.

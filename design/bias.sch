@@ -19,10 +19,10 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C0 model=cap_cmim w=26u l=26u m=1 spi
 C {lab_pin.sym} 200 -30 0 1 {name=l1020019162 lab=ibias}
 C {lab_pin.sym} 200 30 0 1 {name=l153057832 lab=VSS}
 T {1 pF filters the bench's bias noise} 160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R0 w=0.5u l=36.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R0 w=0.5u l=45.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -130 0 1 {name=l2986417771 lab=VDD}
 C {lab_pin.sym} 400 -70 0 1 {name=l138358254 lab=rs}
-T {19 kohm drops 0.18 V at 9.4 uA} 360 -50 0 0 0.2 0.2 {}
+T {23 kohm drops 0.22 V at 9.4 uA} 360 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 1 {name=l909011477 lab=rf_cm}
 C {lab_pin.sym} 420 70 0 1 {name=l2431122941 lab=rs}

@@ -40,24 +40,24 @@ C {ipin.sym} -400 120 0 0 {name=p_on27 lab=on27}
 C {ipin.sym} -400 140 0 0 {name=p_on28 lab=on28}
 C {ipin.sym} -400 160 0 0 {name=p_on29 lab=on29}
 C {ipin.sym} -400 180 0 0 {name=p_on30 lab=on30}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MB l=2u w=13.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MB l=5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l183836314 lab=nb}
 C {lab_pin.sym} 20 130 0 1 {name=l2137929618 lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l77296893 lab=vbn}
 C {lab_pin.sym} 20 100 0 1 {name=l1027230814 lab=VSS}
-T {base 13.4 uA, a third of full scale, sets the window edge} -40 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MBS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {base, 13 unit fingers, 30% of full scale} -40 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MBS l=0.13u w=6.5u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1192410926 lab=out}
 C {lab_pin.sym} 20 -70 0 1 {name=l303135768 lab=nb}
 C {lab_pin.sym} -20 -100 0 0 {name=l348821203 lab=VDD}
 C {lab_pin.sym} 20 -100 0 1 {name=l3263613732 lab=VSS}
-T {always-on copy of the unit switch} -40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MS[30:0] l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always-on copy of 13 unit switches} -40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MS[30:0] l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l317436802 lab=u30,u29,u28,u27,u26,u25,u24,u23,u22,u21,u20,u19,u18,u17,u16,u15,u14,u13,u12,u11,u10,u9,u8,u7,u6,u5,u4,u3,u2,u1,u0}
 C {lab_pin.sym} 320 130 0 1 {name=l647732083 lab=VSS}
 C {lab_pin.sym} 280 100 0 0 {name=l915328489 lab=vbn}
 C {lab_pin.sym} 320 100 0 1 {name=l936121734 lab=VSS}
-T {1 uA unit, long L for output resistance} 260 150 0 0 0.2 0.2 {}
+T {0.95 uA unit, 2 um wide so it tracks the base over corners} 260 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MW[30:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l534430642 lab=out}
 C {lab_pin.sym} 320 -70 0 1 {name=l1780128176 lab=u30,u29,u28,u27,u26,u25,u24,u23,u22,u21,u20,u19,u18,u17,u16,u15,u14,u13,u12,u11,u10,u9,u8,u7,u6,u5,u4,u3,u2,u1,u0}

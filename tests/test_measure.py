@@ -20,6 +20,8 @@ PERIOD = 10e-9
 STEP   = 0.1e-9
 RAMP   = 0.2e-9
 RIPPLE = 50e6
+START_P = 2.0e-3
+START_N = 3.0e-3
 
 
 # ------------------------------------------------------------------
@@ -53,6 +55,8 @@ def signal_record(holds=((12.5e-3, -40e-3),), reset_cycles=4):
 
     vif = np.zeros_like(time)
     vload = np.zeros_like(time)
+    below_p = np.full_like(time, START_P)
+    below_n = np.full_like(time, START_N)
     for index, (hold_if, hold_load) in enumerate(holds):
         window_start, fall = edges[2 * index], edges[2 * index + 1]
         hold_start = window_start + 32 * PERIOD
@@ -65,8 +69,13 @@ def signal_record(holds=((12.5e-3, -40e-3),), reset_cycles=4):
         vload[window] = hold_load * ramp[window]
         vif[hold] = hold_if + ripple[hold]
         vload[hold] = hold_load + ripple[hold]
+        # The loads fall once the window opens, a clock edge after rstn rises.
+        opened = time > window_start + PERIOD
+        below_p[opened] += 0.3 * (time[opened] - window_start) / PERIOD
+        below_n[opened] += 0.2 * (time[opened] - window_start) / PERIOD
 
-    return {"time": time, "vif": vif, "vload": vload, "rstn": rstn, "clk": clock(time)}
+    return {"time": time, "vif": vif, "vload": vload, "rstn": rstn, "clk": clock(time),
+            "below_p": below_p, "below_n": below_n}
 
 
 def frame_record():
@@ -80,7 +89,9 @@ def frame_record():
     active = rstn / VDD
     vdd = VDD - 0.1 * active
     ivdd = 1e-3 + 1e-3 * active + 0.5e-3 * np.sin(2 * np.pi * time / PERIOD)
-    return {"time": time, "vdd": vdd, "ivdd": ivdd, "rstn": rstn, "clk": clock(time)}
+    flat = np.ones_like(time)
+    return {"time": time, "vsupply": vdd, "isupply": ivdd, "rstn": rstn, "clk": clock(time),
+            "vif": 5e-3 * flat, "vload": 6e-3 * flat, "below_p": 1e-3 * flat, "below_n": 0.5e-3 * flat}
 
 
 def write_record(path, record):
@@ -161,9 +172,78 @@ def test_truncated_record_has_no_hold():
 # Output, rejection and supply figures
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("cases", [[4e-3, -4e-3, 2e-3, 1e-3], [1e-3, 2e-3, -4e-3, 4e-3]])
+@pytest.mark.parametrize("cases", [[4e-3, -5e-3, 2e-3, 1e-3], [1e-3, 2e-3, -5e-3, 4e-3],
+                                   [5e-3, -4e-3, 2e-3, 1e-3]])
 def test_largest_output_both_orders(cases):
-    assert measure.largest_output(cases, 1e-3) == pytest.approx(5e-3, rel=1e-12)
+    assert measure.largest_output(cases) == pytest.approx(5e-3, rel=1e-12)
+
+
+def test_largest_output_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        measure.largest_output([])
+
+
+# ------------------------------------------------------------------
+# Start of the window
+# ------------------------------------------------------------------
+
+def test_window_start_is_the_clock_edge_after_rstn_rises():
+    record = signal_record(reset_cycles=4)
+    # rstn rises 0.5 ns after the falling edge at 4.5 periods; clk rises at 5 periods.
+    assert measure.window_start(record) == pytest.approx(5 * PERIOD, abs=STEP)
+
+
+@pytest.mark.parametrize("start_p, start_n", [(2e-3, 3e-3), (3e-3, 2e-3), (-3e-3, 1e-3)])
+def test_start_distance_takes_the_farther_load(start_p, start_n):
+    record = signal_record()
+    record["below_p"] += start_p - START_P
+    record["below_n"] += start_n - START_N
+    assert measure.start_distance(record) == pytest.approx(3e-3, abs=1e-9)
+
+
+def test_start_distance_without_rstn_rise_fails():
+    record = signal_record()
+    record["rstn"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasurementError):
+        measure.start_distance(record)
+
+
+# ------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------
+
+def test_open_circuit_amplitude():
+    # -20 dBm is 31.6 mV peak across 50 ohm, twice that open circuit.
+    assert measure.open_circuit_amplitude(-20) == pytest.approx(63.246e-3, rel=1e-4)
+    assert measure.open_circuit_amplitude(-14) == pytest.approx(2 * 63.246e-3, rel=3e-3)
+
+
+def gain_points(deficits):
+    return [(power, 0.6 * 10 ** (deficit / 20)) for power, deficit in deficits]
+
+
+@pytest.mark.parametrize("points, expected", [
+    (gain_points([(-20, 0), (-12, -0.5), (-8, -1.5)]), -10.0),
+    (gain_points([(-8, -1.5), (-20, 0), (-12, -0.5)]), -10.0),
+    (gain_points([(-20, 0), (-12, -2.0), (-16, -0.5)]), -16 + 4 / 3),
+    (gain_points([(-20, 0), (-16, -1.0), (-12, -3.0)]), -16.0),
+    (gain_points([(-20, 0), (-12, 0.3), (-8, -0.2)]), -8.0),
+])
+def test_compression_point(points, expected):
+    point, bounded = measure.compression_point(points)
+    assert point == pytest.approx(expected, abs=1e-9)
+    assert bounded == (expected == -8.0)
+
+
+@pytest.mark.parametrize("points", [
+    [(-20, 0.6)],
+    [(-20, 0.6), (-20, 0.5)],
+    [(-20, 0.6), (-12, 0.0)],
+    [(-20, -0.6), (-12, 0.5)],
+])
+def test_compression_point_refuses_bad_points(points):
+    with pytest.raises(MeasurementError):
+        measure.compression_point(points)
 
 
 def test_rejection_db():
@@ -256,19 +336,16 @@ def test_missing_file_fails(tmp_path):
 # Command line
 # ------------------------------------------------------------------
 
-TONE_ZERO = (1.0e-3, -2.0e-3)
 TONE_ON   = [(20e-3, -50e-3), (-30e-3, 40e-3), (10e-3, 0.0), (5e-3, 10e-3)]
 TONE_OFF  = [(0.3e-3, 0.0), (-0.2e-3, 0.0), (0.1e-3, 0.0), (0.05e-3, 0.0)]
 
 
 def write_case(folder, name, output):
-    hold = (TONE_ZERO[0] + output[0], TONE_ZERO[1] + output[1])
-    write_record(folder / name, signal_record(holds=(hold,)))
+    write_record(folder / name, signal_record(holds=(output,)))
 
 
 @pytest.fixture
 def tone_folder(tmp_path):
-    write_case(tmp_path, "zero.dat", (0.0, 0.0))
     for phase, on, off in zip(measure.PHASES, TONE_ON, TONE_OFF):
         write_case(tmp_path, f"on_{phase}.dat", on)
         write_case(tmp_path, f"off_{phase}.dat", off)
@@ -279,40 +356,74 @@ def test_tone_bench(tone_folder):
     result = run_measure("tone", tone_folder)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["on_mv", "off_mv", "rejection_db", "on_load_mv", "zero_mv"]
+    assert list(values) == ["on_mv", "off_mv", "rejection_db", "on_load_mv", "start_mv"]
     assert values["on_mv"] == pytest.approx(30.0, rel=1e-4)
     assert values["off_mv"] == pytest.approx(0.3, rel=1e-3)
     assert values["rejection_db"] == pytest.approx(40.0, abs=0.01)
     assert values["on_load_mv"] == pytest.approx(50.0, rel=1e-4)
-    assert values["zero_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert values["start_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_band_bench_from_signoff_dir(tone_folder):
     result = run_measure("band", None, {"SIGNOFF_DIR": str(tone_folder)})
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["on_mv", "on_load_mv"]
+    assert list(values) == ["on_mv", "on_load_mv", "start_mv"]
     assert values["on_mv"] == pytest.approx(30.0, rel=1e-4)
     assert values["on_load_mv"] == pytest.approx(50.0, rel=1e-4)
 
 
 def test_zero_bench(tmp_path):
     quiet = -0.7e-3
-    for name, step in (("zero.dat", 0.0), ("ripple_000.dat", 0.3e-3), ("ripple_090.dat", 0.4e-3)):
+    for name, step in (("quiet.dat", 0.0), ("ripple_000.dat", 0.3e-3), ("ripple_090.dat", 0.4e-3)):
         write_record(tmp_path / name, signal_record(holds=((quiet + step, 0.0),)))
     result = run_measure("zero", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["offset_mv", "psr_mv"]
+    assert list(values) == ["offset_mv", "psr_mv", "start_mv"]
     assert values["offset_mv"] == pytest.approx(-0.7, abs=1e-4)
     assert values["psr_mv"] == pytest.approx(0.5, abs=1e-4)
+    assert values["start_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_frame_bench(tmp_path):
     write_record(tmp_path / "frame.dat", frame_record())
     result = run_measure("frame", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"power_mw": pytest.approx(1.7, rel=1e-4)}
+    assert figures(result.stdout) == {"power_mw": pytest.approx(1.7, rel=1e-4),
+                                      "held_mv": pytest.approx(5.0, rel=1e-6),
+                                      "start_mv": pytest.approx(1.0, rel=1e-6)}
+
+
+def write_p1db(folder, deficits, sign=1):
+    gain = 0.6
+    for power, deficit in deficits:
+        output = sign * gain * 10 ** (deficit / 20) * measure.open_circuit_amplitude(power)
+        write_record(folder / measure.p1db_name(power), signal_record(holds=((output, 0.0),)))
+
+
+@pytest.mark.parametrize("deficits, third, expected", [
+    ([(-20, 0), (-12, -0.5), (-8, -1.5)], -8, -10.0),
+    ([(-20, 0), (-12, -2.0), (-16, -0.5)], -16, -16 + 4 / 3),
+])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_p1db_bench(tmp_path, deficits, third, expected, sign):
+    write_p1db(tmp_path, deficits[:2], sign)
+    assert measure.p1db_next(str(tmp_path)) == third
+    write_p1db(tmp_path, deficits[2:], sign)
+    result = run_measure("p1db", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["input_dbm"] == pytest.approx(expected, abs=2e-3)
+    assert values["lower_bound"] == 0
+
+
+def test_p1db_bench_without_third_point_exits_non_zero(tmp_path):
+    write_p1db(tmp_path, [(-20, 0), (-12, -0.5)])
+    result = run_measure("p1db", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "p1db_m8.dat" in result.stderr
 
 
 def test_missing_file_exits_non_zero(tone_folder):
@@ -333,14 +444,14 @@ def test_record_without_rstn_edge_exits_non_zero(tone_folder):
     assert "off_045.dat" in result.stderr
 
 
-def test_frame_without_vdd_exits_non_zero(tmp_path):
+def test_frame_without_supply_exits_non_zero(tmp_path):
     record = frame_record()
-    del record["vdd"]
+    del record["vsupply"]
     write_record(tmp_path / "frame.dat", record)
     result = run_measure("frame", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "frame.dat" in result.stderr and "vdd" in result.stderr
+    assert "frame.dat" in result.stderr and "vsupply" in result.stderr
 
 
 def test_unknown_bench_exits_non_zero(tmp_path):
