@@ -49,8 +49,11 @@ coefficients:
 # Simulation and checks
 # ----------------------------------------------------------------------------
 
+# A bench at one corner runs up to four of its cases side by side.
+CASE_JOBS ?= 4
+
 bench: all
-	signoff sim signoff/bhanu.toml $(BENCH) --corner $(CORNER) --samples 0
+	BHANU_CASE_JOBS=$(CASE_JOBS) signoff sim signoff/bhanu.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # The tone and band benches at typical, then again with the step and reltol
 # halved. Each figure must agree within 1%. signoff sim exits non-zero while
@@ -62,9 +65,10 @@ convergence: all
 	@for bench in $(CONVERGENCE_BENCHES); do \
 		runs=build/signoff/bhanu.sim.$$bench/spec/$$bench; \
 		rm -rf build/convergence/$$bench.normal build/convergence/$$bench.halved; \
-		signoff sim signoff/bhanu.toml $$bench --corner typical --samples 0; \
+		BHANU_CASE_JOBS=$(CASE_JOBS) signoff sim signoff/bhanu.toml $$bench --corner typical --samples 0; \
 		cp -r $$runs build/convergence/$$bench.normal && \
-		BHANU_CONVERGENCE=1 signoff sim signoff/bhanu.toml $$bench --corner typical --samples 0; \
+		BHANU_CASE_JOBS=$(CASE_JOBS) BHANU_CONVERGENCE=1 \
+			signoff sim signoff/bhanu.toml $$bench --corner typical --samples 0; \
 		cp -r $$runs build/convergence/$$bench.halved && \
 		$(PYTHON) -m benches.convergence build/convergence/$$bench.normal \
 			build/convergence/$$bench.halved || exit 1; \

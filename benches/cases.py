@@ -164,12 +164,20 @@ def run_case(folder, name, values, header, netlist, start, convergence):
     (folder / f"{name}.sp").write_text(deck(name, values, header, netlist, start, convergence))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+
+    # CPU seconds of each case, for the budget of the whole sign-off run
+    with open(folder / "cpu.txt", "a") as stream:
+        stream.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
+
     text = log.read_text(errors="replace")
     problems = re.findall(r"(?im)^(?:error.*|.*mismatched xspice.*|.*simulation interrupted.*|.*timestep too small.*"
                           r"|.*no such vector.*|.*doAnalyses: .*)$", text)
-    if done.returncode != 0 or problems or not (folder / f"{name}.dat").is_file():
-        reason = problems[0] if problems else f"exit code {done.returncode}"
+    if process.returncode != 0 or problems or not (folder / f"{name}.dat").is_file():
+        reason = problems[0] if problems else f"exit code {process.returncode}"
         raise CaseError(f"case {name} failed: {reason.strip()}; see {log}")
 
 

@@ -1,5 +1,5 @@
 .. --------------------------------------------------------------------------
-.. design_review.rst   faults found in the plan, with their runs
+.. design_review.rst   faults found in the plan and the first circuit
 .. --------------------------------------------------------------------------
 
 Design review
@@ -9,52 +9,146 @@ Design review
 ----------
 
 The plan was checked against the requirements before design work, by working
-concrete cases through it. The table below lists each fault with its failing
-case, its severity, the fix taken and the test or run that covers it.
+concrete cases through it (R1 to R5). The first whole circuit was then re-run
+from a clean clone and probed with single runs of its own decks (R6 to R11).
+The table below lists each fault with its failing case, its severity, the fix
+and the test or run that covers it.
 
 ==== ============================================ ============== ============================================ ============================================
 ID   Failing case                                 Severity       Fix                                          Covered by
 ==== ============================================ ============== ============================================ ============================================
-R1   ss, 1.08 V, -20 C: a fixed rf_cm leaves the  rejection,     rf_cm from a diode replica of one pair       operating-point deck at the peak and edge
-     tail 0.05 to 0.10 V, so the tail falls to    gain and       device hung from VDD through an rppd that    codes at slow_cold with VDD at 1.05 V, at
-     85 to 100 uA and the window flattens         model at       drops 0.18 V; LO high level 0.9 V; output    fast_hot and fast and hot at 1.08 V; then
-                                                  slow_cold      floor max(0.75 V, X + 0.12 V)                the tone bench at slow_cold
-R2   fast_hot: follower gain, termination,        gain and       budget written at the IF port; 150 uA peak   AC share of the pair's current reaching the
-     temperature and a 40 to 60 fF fold node      function at    tail; sink switches in series as cascodes;   quad at 2.4 and 2.5 GHz, typical and
-     bring the output to 26 to 33 mV              fast_hot       fold node under 40 fF                        fast_hot; follower gain; band and tone
-                                                                                                              benches at fast_hot
-R3   150 to 160 whole-frame transients at 90 s    CI time        model compared inside the tone bench;        time of one whole-frame transient and wall
-     exceed the 30 minute CI aim                                 compression by at most 5 bisection steps;    time of the whole CI run
-                                                                 planted faults aimed at short benches
+R1   ss, 1.08 V, -20 C: a fixed rf_cm leaves the  rejection,     rf_cm from a diode replica of one pair       ``make review-op``: operating points at the
+     tail 0.05 to 0.10 V, so the tail falls to    gain and       device hung from VDD through an rppd;        peak and edge codes at typical, slow_cold
+     85 to 100 uA and the window flattens         model at       LO high level 0.9 V; output floor            with VDD at 1.05 V, fast_hot, and fast_hot
+                                                  slow_cold      max(0.75 V, X + 0.12 V); tail mirror         with VDD at 1.08 V; the tone bench at
+                                                                 sized for saturation (120/0.5 um)            slow_cold
+R2   fast_hot: follower gain, termination,        gain and       budget written at the IF port; 150 uA peak   ``make review-ac``: share of the pair's
+     temperature and a 40 to 60 fF fold node      function at    tail; sink switches in series as cascodes;   current reaching the quad at 2.4 and
+     bring the output to 26 to 33 mV              fast_hot       fold node under 40 fF                        2.5 GHz, and follower gain, at typical and
+                                                                                                              fast_hot; band and tone benches at fast_hot
+R3   150 to 160 whole-frame transients at 90 s    CI time        model compared inside the tone bench;        time of one whole-frame transient and of
+     exceed the 30 minute CI aim                                 compression from three transients; planted   the whole CI run
+                                                                 faults aimed at short benches
 R4   psr_mv of 0.005 to 0.06 mV against a 3 mV    breaks both    the zero bench lists psr_mv in as_printed    known-answer test of the supply figure;
-     limit reads as a missing unit prefix         supply rows                                                 full sign-off of the supply rows
-R5   eight 50 pF loads take 270,000 um2 of MIM,   margin         the datasheet states the MIM total against   a script that sums the netlist's cap_cmim
-     1.54 times the kit's recommended total       (kit advice)   rule MIM.gR with its cause                   area
+     limit reads as a missing unit prefix         supply rows                                                 sign-off of both supply rows
+R5   eight 50 pF loads take 270,000 um2 of MIM,   margin         the datasheet states the MIM total against   ``make mim-area``, which sums the
+     1.54 times the kit's recommended total       (kit advice)   rule MIM.gR with its cause                   netlist's cap_cmim area
      (rule MIM.gR)
+R6   gear with a 50 ps step read the held output  every figure   trap, reltol 1e-3, 20 ps maximum step (a     ``make convergence``: tone and band benches
+     12% low (22.18 against 25.1 mV, band bench,  about 12% low  fiftieth of the LO period below 1 GHz, at    at typical against the same with step and
+     typical, 2.5 GHz)                                           most 100 ps)                                 reltol halved, within 1%
+R7   the operating point leaves the reset         gain and       the case deck holds the driver outputs in    ``start_mv`` printed by every bench, and
+     switches off, so a 5-cycle reset lifted the  offset at      their reset state and the loads at VDD at    the held output of the frame bench (full
+     loads only to 0.84 V at slow_cold            slow_cold      the operating point; the frame bench runs a  40-cycle reset) against the tone bench's
+                                                                 full 40-cycle reset                          case of the same phase
+R8   with R6 and R7 the output is 38.9 mV at      margin to      gain figures re-measured with R6 and R7;     band and tone benches at every corner; a
+     2.5 GHz at every corner, margin that can     spend          the margin is not spent yet                  gain budget per corner is still to be
+     be traded for offset                                                                                     written
+R9   20 samples at 2.4 GHz give about 16 mV at    breaks         not fixed yet: the quad is still 6/0.13 um   the offset row's 20-sample run (zero
+     3 sigma against 12 mV; the quad's mismatch   offset                                                      bench), listed in the pending list
+     sets it at every LO edge
+R10  about 190 CPU-minutes of transients per CI   CI on a        LO and clock with tanh edges and no          CPU time of the whole CI run, recorded in
+     run, where a CI machine can have 2 cores     2-core         breakpoints; no zero-input case in the band  the README with a line per bench
+     and 120 minutes                              machine        and tone benches; a short start; the step
+                                                                 bound relaxed at a 50 MHz LO
+R11  rejection 19.94 dB at slow_cold against      rejection      coefficient table from the typical block     tone bench at every corner; a block run of
+     19 dB with a synthetic table                 margin         run of gm against code; DAC base resized so  gm over one window at each corner is still
+                                                                 no entry clips; filter corner 5.6 to 6.5     to be written
+                                                                 times each bandwidth
 ==== ============================================ ============== ============================================ ============================================
 
 2 Runs
 ------
 
-The runs made so far and their results are listed below. Rows marked "not
-run" stand in the pending list of the sign-off configuration.
+The results of the runs named above are listed below. The block runs are
+plain decks in ``benches/blocks`` run through ``signoff sim`` by the make
+targets named. The whole-circuit figures come from the CI sign-off run named
+in the README unless another run is named.
 
-==== ========================================================================================================
-ID   Result
-==== ========================================================================================================
-R1   Not run. The operating-point deck is not written yet. An operating point of the core at the peak code
-     (typical, scratch deck, not committed) gave the tail node at 0.999 V with VDD at 1.2 V, so the tail
-     keeps 0.20 V, and the fold nodes at 0.35 V.
-R2   Run at typical only, 2.4 GHz, in a scratch AC deck that is not committed: 0.63 mS of the pair's
-     0.95 mS reaches the quad (66%). 2.5 GHz and fast_hot are not run. The follower gain from a scratch
-     transient with a flat window was 0.86 (held IF over held load difference). The band bench at
-     fast_hot and 2.5 GHz is in the CI run.
-R3   One whole-frame transient at a 2.5 GHz LO took about 4.1 minutes of wall time in the CI run of
-     the band bench (six runs, two cases each at once, on 8 cores), far over the 60 s aim. The whole
-     CI run took the time recorded in the README.
-R4   The known-answer tests of the supply figure run in pytest (tests/test_measure.py): 0.3 mV at 0
-     degrees and none at 90 degrees give 0.3 mV, and 0.3 and 0.4 mV give 0.5 mV. The zero bench is not
-     built yet, so psr_mv has no as_printed entry yet.
-R5   Not run. The area script is not written yet. By hand, the loads hold 48 cap_cmim of 5625 um2,
-     270,000 um2 in all.
-==== ========================================================================================================
+**R1.** ``make review-op`` at edge code 2 and peak code 31, with the loads held
+at VDD (window start) and at the end-of-window level. Margins are V_DS less
+the model's saturation voltage, start to end of the window.
+
+=================== ========== ==================== ============= ================ ============= =============
+Corner, VDD         Peak tail  Tail margin, peak    Pair, peak    Windowed sink,   Fixed sink,   Quad, peak
+                                                                  peak             peak
+=================== ========== ==================== ============= ================ ============= =============
+typical, 1.2 V      156.5 uA   +0.071 V             +0.447 V      +0.055 V         +0.123 V      +0.420 V
+slow_cold, 1.05 V   147.9 uA   +0.064 V             +0.413 V      -0.018 V         +0.038 V      +0.396 V
+fast_hot, 1.08 V    154.4 uA   +0.035 V             +0.247 V      +0.039 V         +0.115 V      +0.199 V
+fast_hot, 1.32 V    163.2 uA   +0.060 V             +0.451 V      +0.102 V         +0.184 V      +0.415 V
+=================== ========== ==================== ============= ================ ============= =============
+
+The tail is saturated at every corner. The first sizing (40/1 um) was out of
+saturation at the peak at every corner, by 0.04 to 0.12 V. The windowed fold
+sinks leave saturation at slow_cold with VDD at 1.05 V (the trough of the
+supply ripple), and the quad's common-mode current is 43 to 56 uA against
+the 45 uA budget, so the end-of-window level is 0.79 V at fast_hot with
+1.08 V. Both stay open for the corner closure of the fold.
+
+**R2.** ``make review-ac`` at the peak code. eta is the quad's RF current
+over the pair's low-frequency gm.
+
+============= ========== =================== =================== ==============
+Corner        Pair gm    eta at 2.4 GHz      eta at 2.5 GHz      Follower gain
+============= ========== =================== =================== ==============
+typical       1.047 mS   0.621               0.608               0.862
+fast_hot      0.992 mS   0.617               0.603               0.861
+============= ========== =================== =================== ==============
+
+eta is under the 0.68 that the plan's gain budget assumed, and the follower
+gain is just over 0.85. The band bench still gives 37.3 mV at 2.5 GHz at
+typical (``make convergence``).
+
+**R3.** One whole-frame transient at a 2.4 GHz LO takes about 51 s of CPU on
+this machine (the zero bench's three cases at typical took 50.4 to 51.0 s
+each in ``make bench BENCH=zero``, and the tone bench's eight cases 405 s in
+``make convergence``). The CI wall time and CPU time are in the README.
+
+**R4.** The supply figure's tests in ``tests/test_measure.py`` give 0.3 mV
+for a 0.3 mV step at 0 degrees and none at 90, and 0.5 mV for 0.3 and
+0.4 mV. The zero bench lists psr_mv in as_printed, and both supply rows are
+judged in the CI run.
+
+**R5.** ``make mim-area`` sums 274,928 um2 of MIM in the whole IP, 1.573 times
+the kit's recommended 174,800 um2 (rule MIM.gR). The 48 load devices hold
+270,000 um2 of it.
+
+**R6.** ``make convergence`` at typical. The largest differences against the
+halved step and reltol were 0.62% (tone bench, on-frequency output 38.29 mV
+against 38.53 mV) and 0.46% (band bench, 37.29 mV against 37.46 mV at
+2.5 GHz, and 0.03% at 50 MHz).
+
+**R7.** Every bench prints ``start_mv``, the larger distance of the two
+loads from VDD as the window opens. In the CI run it was 2.2 to 3.9 mV over
+every bench and corner, the largest in the zero bench at slow_cold, once the
+reset switches were widened (see the failure note on the loads opening the
+window under VDD). The frame bench, which starts with a whole 40-cycle
+reset, held -37.97 mV at typical for the 45 degree tone case, against
+-38.29 mV for the same case in the tone bench's short start (0.83% apart).
+
+**R8.** The band and tone benches now run with R6 and R7 at every corner.
+The gain budget per corner is not written yet.
+
+**R9.** The offset row's 20-sample run is in the CI run. No offset budget
+block by block has been run yet.
+
+**R10.** A pulse LO cost 113 s of CPU a transient, a tanh LO and clock 65 s
+(scratch decks of the tone case at typical, see the failure note on pulse
+sources). The CI's CPU time is in the README.
+
+**R11.** The coefficient table now comes from ``make table`` (typical,
+``.ac`` at 10 kHz with ammeters on the pair's drains). gm runs from 0.470 mS
+at code 0 to 1.047 mS at code 31, a ratio of 0.449, so no table entry clips
+and the largest step error is 1.95%. The first table clipped its first and
+last four entries at code 0. ``make review-filter`` gives a filter corner of
+22.6 to 23.5 MHz at sel 0 over the three corners, and 5.5 to 6.5 times the
+bandwidth at every sel. The gm-over-the-window run at each corner is not
+written yet.
+
+3 Loops and start-up
+--------------------
+
+The design has no feedback amplifier and no self-biased block. The RF
+common-mode replica has no loop, and every bias comes from the ibias pin
+through mirrors, so no stability or start-up run applies.

@@ -21,29 +21,45 @@ fold made directly at the quad sources.
 
 ## 1 Results
 
-The table holds every row of the specification. Figures are from the
-schematic (no layout is drawn yet), taken from the sign-off run of
-`.ci/run` on a clean clone (band bench, 4 MHz window, sel 0). Rows marked
-pending stand in `signoff/pending` with their reason.
+The table holds every row of the specification. The figures come from the
+sign-off run of `.ci/run` on a clean clone (`signoff run signoff/bhanu.toml`,
+4 MHz window, sel 0, 2.4 GHz LO unless the row names another), and each is
+the worst over the corners named. Every figure is from the schematic, because
+no layout is drawn yet. A row marked pending stands in `signoff/pending` with
+its reason.
 
-| Row                       | Figure                       | Limit      | Corner               | View      | Result                         |
-|---------------------------|------------------------------|------------|----------------------|-----------|--------------------------------|
-| function_typical          | 57.2 mV (0.05 GHz), 28.7 mV (2.5 GHz) | >= 25 mV | typical        | schematic | met                            |
-| function                  | 22.4 mV (slow_cold, 2.5 GHz), 60.4 mV highest | >= 25 mV | every corner | schematic | unmet, pending          |
-| gain                      | not measured                 | >= 25 mV   | every corner         | extracted | pending, tone bench not built  |
-| rejection                 | not measured                 | >= 19 dB   | every corner         | schematic | pending, tone bench not built  |
-| supply_rejection          | not measured                 | <= 3 mV    | every corner         | schematic | pending, zero bench not built  |
-| supply_rejection_mismatch | not measured                 | <= 3 mV    | typical, 20 samples  | schematic | pending, zero bench not built  |
-| offset                    | not measured                 | 12 mV, 3 sigma | typical, 20 samples | schematic | pending, zero bench not built |
-| dynamic_range             | not measured                 | >= 44 dB   | every corner         | model     | pending, model not built       |
-| power                     | not measured                 | <= 1.5 mW  | typical              | schematic | pending, frame bench not built |
-| model_agreement           | not measured                 | within 10% | every corner         | model     | pending, model not built       |
-| dynamic_range_1mhz        | not measured                 | >= 50 dB   | every corner         | model     | stretch, model not built       |
-| compression               | not measured                 | >= -12 dBm | every corner         | schematic | stretch, p1db bench not built  |
-| logic rows (5)            | not measured                 | see limits | typical              | RTL, flow | pending, not built             |
+| Row                       | Figure                                   | Limit             | Corner                | View      | Bench  | Result                      |
+|---------------------------|------------------------------------------|-------------------|-----------------------|-----------|--------|-----------------------------|
+| function_typical          | 37.3 mV (2.5 GHz LO)                     | >= 25 mV          | typical               | schematic | band   | met                         |
+| function                  | 36.1 mV (fast_hot, 2.5 GHz LO)           | >= 25 mV          | every corner          | schematic | band   | met                         |
+| gain                      | 37.2 mV (fast_hot)                       | >= 25 mV          | every corner          | schematic | tone   | met on the schematic        |
+| rejection                 | 22.2 dB (slow_cold)                      | >= 19 dB          | every corner          | schematic | tone   | met                         |
+| supply_rejection          | 1.4e-5 mV (slow_cold)                    | <= 3 mV           | every corner          | schematic | zero   | met                         |
+| supply_rejection_mismatch | 0.025 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples   | schematic | zero   | met                         |
+| offset                    | 18.7 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples   | schematic | zero   | unmet, pending              |
+| power                     | 0.451 mW                                 | <= 1.5 mW         | typical               | schematic | frame  | met                         |
+| dynamic_range             | not measured                             | >= 44 dB          | every corner          | model     | model  | pending, model not built    |
+| model_agreement           | not measured                             | within 10%        | every corner          | model     | tone   | pending, model not built    |
+| dynamic_range_1mhz        | not measured                             | >= 50 dB          | every corner          | model     | model  | stretch, model not built    |
+| compression               | -9.4 dBm (slow_cold)                     | >= -12 dBm        | every corner          | schematic | p1db   | stretch, met                |
+| logic rows (5)            | not measured                             | see limits        | typical               | RTL, flow | logic  | pending, not built          |
 
-The band bench also gave 60.4 mV and 32.9 mV at fast_hot, and 54.1 mV and
-22.4 mV at slow_cold, for the 0.05 and 2.5 GHz LO.
+The same run gave these figures at each corner.
+
+| Figure (bench)                         | typical   | slow_cold | fast_hot  |
+|----------------------------------------|-----------|-----------|-----------|
+| On-frequency output, 50 MHz LO (band)  | 63.7 mV   | 64.3 mV   | 63.5 mV   |
+| On-frequency output, 2.5 GHz LO (band) | 37.3 mV   | 39.6 mV   | 36.1 mV   |
+| On-frequency output, 2.4 GHz LO (tone) | 38.3 mV   | 40.7 mV   | 37.2 mV   |
+| Output 10 MHz off the LO (tone)        | 2.90 mV   | 3.16 mV   | 2.69 mV   |
+| Rejection (tone)                       | 22.4 dB   | 22.2 dB   | 22.8 dB   |
+| Input 1 dB compression (p1db)          | above -8 dBm | -9.4 dBm | above -8 dBm |
+| Loads under VDD as the window opens    | 3.1 mV    | 3.9 mV    | 2.5 mV    |
+
+The compression search stops at -8 dBm, so "above -8 dBm" means that the gain
+had not fallen 1 dB there. The frame bench, which starts with a whole 40-cycle
+reset, held -37.97 mV for the tone case of 45 degrees, where the tone bench's
+short start gave -38.29 mV for the same case (0.8% apart).
 
 ## 2 Set-up
 
@@ -52,11 +68,10 @@ SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command.
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF
 OPEN` and `SIGNOFF FAIL` do not. Python needs numpy and pytest.
 
-The main job, the on-frequency output at the typical corner (band bench, both
-band edges):
+The main job, the on-frequency and off-frequency tone at the typical corner:
 
 ```
-make bench BENCH=band CORNER=typical
+make bench BENCH=tone CORNER=typical
 ```
 
 The tests, then sign-off of every configuration in `signoff/` (this is what
@@ -66,13 +81,37 @@ The tests, then sign-off of every configuration in `signoff/` (this is what
 make ci
 ```
 
-## 3 Layout of the repository
+Other targets run design checks outside CI, and their results are recorded
+in the design review.
+
+| Target             | Runs                                                                 |
+|--------------------|----------------------------------------------------------------------|
+| `make convergence` | tone and band benches at typical, again with step and reltol halved  |
+| `make table`       | gm against tail code at typical, then the coefficient table          |
+| `make review-op`   | operating points of the core at the window's edge and peak codes     |
+| `make review-ac`   | share of the pair's RF current reaching the quad, follower gain      |
+| `make review-filter` | corner of the tail filter at every sel                             |
+| `make mim-area`    | MIM area of the whole IP against the kit's recommended total         |
+
+## 3 CPU time
+
+The whole `.ci/run` on a clean clone with an empty HOME took CPU_TOTAL
+CPU-minutes (user plus system) and WALL_TOTAL minutes of wall time on this
+machine's 8 cores, against a budget of 150 CPU-minutes. The benches' share,
+summed from the CPU time of each ngspice case in the same run, is listed
+below.
+
+| Bench              | Runs | Transients | CPU-minutes |
+|--------------------|------|------------|-------------|
+CPU_ROWS
+
+## 4 Layout of the repository
 
 | Folder   | Contents                                                              |
 |----------|-----------------------------------------------------------------------|
 | design   | xschem leaves, `core.spice` and `bhanu.spice` above them              |
 | logic    | window sequencer, co-simulation wrapper, coefficient table and its generator |
-| benches  | bench stimulus, the case runner and the measurements                  |
+| benches  | bench stimulus, the case runner, the measurements and the block runs  |
 | signoff  | sign-off configuration, the locked limits and the pending list        |
 | tests    | pytest tests, test inputs (cases) and planted faults (faults)         |
 | doc      | design review and failure notes                                       |
