@@ -134,8 +134,12 @@ The gain budget per corner is not written yet.
 block by block has been run yet.
 
 **R10.** A pulse LO cost 113 s of CPU a transient, a tanh LO and clock 65 s
-(scratch decks of the tone case at typical, see the failure note on pulse
-sources). The CI's CPU time is in the README.
+(scratch decks of the tone case at typical with the first sizing, see the
+failure note on pulse sources). The first CI run on a clean clone, with three
+or four cases of each run side by side, took 137 CPU-minutes with 25
+processes on 8 cores. With one case at a time in each run it took 113.9
+CPU-minutes and 19.5 minutes of wall time, with the breakdown per bench in
+the README.
 
 **R11.** The coefficient table now comes from ``make table`` (typical,
 ``.ac`` at 10 kHz with ammeters on the pair's drains). gm runs from 0.470 mS

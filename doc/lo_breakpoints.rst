@@ -8,9 +8,10 @@ Pulse sources over the CPU budget
 1 Failure
 ---------
 
-One whole-frame transient (tone case, typical, 2.4 GHz LO, trap, reltol
-1e-3, 20 ps maximum step) took 113 s of CPU. The sign-off needs about 130
-such transients, about 245 CPU-minutes against the budget of 150.
+One whole-frame transient (a scratch deck of the tone case with the first
+sizing, typical, 2.4 GHz LO, trap, reltol 1e-3, 20 ps maximum step) took
+113 s of CPU. The sign-off needs about 130 such transients, about 245
+CPU-minutes against the budget of 150.
 
 2 Cause
 -------
@@ -25,9 +26,9 @@ specify.
 3 Fix
 -----
 
-The LO and the window clock are square waves with tanh edges,
-0.45 V (1 + tanh(k sin(2 pi f t))), with k set for 40 ps (LO) and 100 ps
+The LO and the window clock are square waves with tanh edges (the LO is
+0.45 V (1 + tanh(k sin(2 pi f t)))), with k set for 40 ps (LO) and 100 ps
 (clock) from 10 to 90%, and no corners. The same case then took 65 s with a
-held IF output of -37.85 mV, and 120 s at a 10 ps step and reltol 5e-4
-with -38.10 mV (0.66% apart). The slower, specified LO edge gives about 4%
-less output than the pulse did (-39.55 mV).
+held IF output of -37.85 mV. With the tanh LO at a 10 ps step and reltol
+5e-4 it took 120 s and held -38.10 mV (0.66% apart). The slower, specified
+LO edge gives about 4% less output than the pulse did (-39.55 mV).

@@ -95,15 +95,24 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took CPU_TOTAL
-CPU-minutes (user plus system) and WALL_TOTAL minutes of wall time on this
-machine's 8 cores, against a budget of 150 CPU-minutes. The benches' share,
-summed from the CPU time of each ngspice case in the same run, is listed
-below.
+The whole `.ci/run` on a clean clone with an empty HOME took 113.9
+CPU-minutes (user plus system, from `time bash .ci/run`) and 19.5 minutes of
+wall time on a machine with 8 cores, against a budget of 150 CPU-minutes. A
+CI machine with 2 cores needs about an hour of wall time for it. The
+benches' share, summed from the CPU time of each ngspice case of the same run
+(`cpu.txt` in each run folder), is listed below. One whole-frame transient at
+a 2.4 GHz LO takes 53 to 64 s, and one at a 50 MHz LO about 9 s, because its
+step bound is 100 ps.
 
-| Bench              | Runs | Transients | CPU-minutes |
-|--------------------|------|------------|-------------|
-CPU_ROWS
+| Bench                                        | Runs | Transients | CPU-minutes |
+|----------------------------------------------|------|------------|-------------|
+| zero (3 corners and 20 samples)              | 23   | 69         | 63.7        |
+| tone                                         | 3    | 24         | 20.7        |
+| band (2 LO frequencies)                      | 6    | 24         | 13.4        |
+| p1db                                         | 3    | 9          | 7.9         |
+| planted fault (band at typical)              | 2    | 8          | 4.8         |
+| frame                                        | 1    | 1          | 2.4         |
+| pytest, netlists and sequencer build         |      |            | about 1     |
 
 ## 4 Layout of the repository
 
