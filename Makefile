@@ -40,11 +40,6 @@ build/logic/bhanu_sequencer.vvp: logic/bhanu_sequencer_cosim.sv logic/bhanu_sequ
 	$(IVERILOG) -g2012 -I logic -s bhanu_sequencer_cosim -o $@ \
 		logic/bhanu_sequencer_cosim.sv logic/bhanu_sequencer.sv
 
-# The table is committed. Run this after a new gm-versus-code block run.
-coefficients:
-	test -n "$(GM_CSV)" || { echo "GM_CSV is not set" >&2; exit 1; }
-	$(PYTHON) logic/gen_coefficients.py $(GM_CSV) logic/bhanu_coefficients.svh
-
 # ----------------------------------------------------------------------------
 # Simulation and checks
 # ----------------------------------------------------------------------------
@@ -109,6 +104,7 @@ block_figures = for log in $(1)/spec/*/*/run.log; do \
 
 .PHONY: table review-op review-ac review-filter mim-area
 
+# The table is committed. Run this after a change to the DAC, mirror or pair.
 table: netlists
 	$(PYTHON) benches/blocks/gm_table.py $(GM_TABLE)
 	$(PYTHON) logic/gen_coefficients.py $(GM_TABLE) logic/bhanu_coefficients.svh

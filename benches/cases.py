@@ -148,7 +148,6 @@ let vsupply = v(VDD)
 let isupply = -i(vdd)
 linearize vif vload rstn clk below_p below_n vsupply isupply
 wrdata {name}.dat vif vload rstn clk below_p below_n vsupply isupply
-rusage time
 rusage totiter
 quit
 .endc
@@ -167,7 +166,7 @@ def run_case(folder, name, values, header, netlist, start, convergence):
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    exit_code = os.waitstatus_to_exitcode(status)
 
     # CPU seconds of each case, for the budget of the whole sign-off run
     with open(folder / "cpu.txt", "a") as stream:
@@ -176,8 +175,8 @@ def run_case(folder, name, values, header, netlist, start, convergence):
     text = log.read_text(errors="replace")
     problems = re.findall(r"(?im)^(?:error.*|.*mismatched xspice.*|.*simulation interrupted.*|.*timestep too small.*"
                           r"|.*no such vector.*|.*doAnalyses: .*)$", text)
-    if process.returncode != 0 or problems or not (folder / f"{name}.dat").is_file():
-        reason = problems[0] if problems else f"exit code {process.returncode}"
+    if exit_code != 0 or problems or not (folder / f"{name}.dat").is_file():
+        reason = problems[0] if problems else f"exit code {exit_code}"
         raise CaseError(f"case {name} failed: {reason.strip()}; see {log}")
 
 
