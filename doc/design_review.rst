@@ -137,9 +137,9 @@ block by block has been run yet.
 (scratch decks of the tone case at typical with the first sizing, see the
 failure note on pulse sources). The first CI run on a clean clone, with three
 or four cases of each run side by side, took 137 CPU-minutes with 25
-processes on 8 cores. With one case at a time in each run it took 113.9
-CPU-minutes and 19.5 minutes of wall time, with the breakdown per bench in
-the README.
+processes on 8 cores. With one case at a time in each run it took 113.8
+CPU-minutes and 18.9 minutes of wall time (the last CI run on a clean clone),
+with the breakdown per bench in the README.
 
 **R11.** The coefficient table now comes from ``make table`` (typical,
 ``.ac`` at 10 kHz with ammeters on the pair's drains). gm runs from 0.470 mS

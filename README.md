@@ -95,8 +95,8 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 113.9
-CPU-minutes (user plus system, from `time bash .ci/run`) and 19.5 minutes of
+The whole `.ci/run` on a clean clone with an empty HOME took 113.8
+CPU-minutes (user plus system, from `time bash .ci/run`) and 18.9 minutes of
 wall time on a machine with 8 cores, against a budget of 150 CPU-minutes. A
 CI machine with 2 cores needs about an hour of wall time for it. The
 benches' share, summed from the CPU time of each ngspice case of the same run
@@ -106,12 +106,12 @@ step bound is 100 ps.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 63.7        |
-| tone                                         | 3    | 24         | 20.7        |
-| band (2 LO frequencies)                      | 6    | 24         | 13.4        |
-| p1db                                         | 3    | 9          | 7.9         |
-| planted fault (band at typical)              | 2    | 8          | 4.8         |
-| frame                                        | 1    | 1          | 2.4         |
+| zero (3 corners and 20 samples)              | 23   | 69         | 64.3        |
+| tone                                         | 3    | 24         | 20.8        |
+| band (2 LO frequencies)                      | 6    | 24         | 13.2        |
+| p1db                                         | 3    | 9          | 7.8         |
+| planted fault (band at typical)              | 2    | 8          | 4.2         |
+| frame                                        | 1    | 1          | 2.5         |
 | pytest, netlists and sequencer build         |      |            | about 1     |
 
 ## 4 Layout of the repository
