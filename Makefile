@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists sequencer bench convergence test signoff ci clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -102,26 +102,31 @@ block_figures = for log in $(1)/spec/*/*/run.log; do \
 		grep -E '^[a-z0-9_]+ = ' $$log; \
 	done
 
-.PHONY: table review-op review-ac review-filter mim-area
+# table[0] to table[15], as the window run's k0 to k15
+TABLE_CODES = $(foreach index,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,--at k$(index)=$(call table_code,$(index)))
+
+.PHONY: table review-op review-ac review-filter review-window offset-budget mim-area
 
 # The table is committed. Run this after a change to the DAC, mirror or pair.
 table: netlists
 	$(PYTHON) benches/blocks/gm_table.py $(GM_TABLE)
 	$(PYTHON) logic/gen_coefficients.py $(GM_TABLE) logic/bhanu_coefficients.svh
 
+# The operating points probe devices by their schematic names, so the core
+# is simulated from its schematic here.
 review-op: netlists
-	$(BLOCK_SIM) review_op --corner typical $(WINDOW_CODES) \
+	$(BLOCK_SIM) --schematic review_op --corner typical $(WINDOW_CODES) \
 		--out $(BLOCK_OUT).review_op.typical
-	$(BLOCK_SIM) review_op --corner slow_cold --at vdd=1.05 $(WINDOW_CODES) \
+	$(BLOCK_SIM) --schematic review_op --corner slow_cold --at vdd=1.05 $(WINDOW_CODES) \
 		--out $(BLOCK_OUT).review_op.slow_cold
-	$(BLOCK_SIM) review_op --corner fast_hot --at vdd=1.32,1.08 $(WINDOW_CODES) \
+	$(BLOCK_SIM) --schematic review_op --corner fast_hot --at vdd=1.32,1.08 $(WINDOW_CODES) \
 		--out $(BLOCK_OUT).review_op.fast_hot
 	@$(call block_figures,$(BLOCK_OUT).review_op.typical)
 	@$(call block_figures,$(BLOCK_OUT).review_op.slow_cold)
 	@$(call block_figures,$(BLOCK_OUT).review_op.fast_hot)
 
 review-ac: netlists
-	$(BLOCK_SIM) review_ac --corner typical,fast_hot $(WINDOW_CODES) \
+	$(BLOCK_SIM) review_ac --corner typical,slow_cold,fast_hot $(WINDOW_CODES) \
 		--out $(BLOCK_OUT).review_ac
 	@$(call block_figures,$(BLOCK_OUT).review_ac)
 
@@ -130,5 +135,89 @@ review-filter: netlists
 		--out $(BLOCK_OUT).review_filter
 	@$(call block_figures,$(BLOCK_OUT).review_filter)
 
+review-window: netlists
+	$(BLOCK_SIM) review_window --corner typical,slow_cold,fast_hot $(TABLE_CODES) \
+		--out $(BLOCK_OUT).review_window
+
+# The zero bench's quiet case over the offset row's 20 seeds, with the
+# mismatch of every block, of the quad alone and of the buffer alone.
+OFFSET_OUT  ?= build/offset
+OFFSET_JOBS ?= 4
+
+offset-budget: all
+	BHANU_CASE_JOBS=3 signoff sim signoff/bhanu.toml zero --corner typical --samples 0 -j 1 \
+		--out $(OFFSET_OUT)/base
+	$(PYTHON) benches/blocks/offset_budget.py $(OFFSET_OUT)/base/spec/zero/typical $(OFFSET_OUT)/runs \
+		--seeds 20 --jobs $(OFFSET_JOBS) --variant all: --variant quad_only:only=quad \
+		--variant buffer_only:only=buffer
+
 mim-area: netlists
 	$(PYTHON) benches/blocks/mim_area.py --top bhanu design/bhanu.spice design/core.spice $(NETLISTS)
+
+# ----------------------------------------------------------------------------
+# Bandwidth modes and crossing corners
+# ----------------------------------------------------------------------------
+
+MODES_OUT     ?= build/modes
+CROSSINGS_OUT ?= build/crossings
+CROSSING_JOBS ?= 3
+MODES_JOBS    ?= 2
+
+.PHONY: modes-ghz crossings
+
+# sel 0 and sel 3 of the modes bench at a 2.4 GHz LO, typical corner
+modes-ghz: all
+	BHANU_SELS=0,3 BHANU_CASE_JOBS=$(MODES_JOBS) signoff sim signoff/bhanu.toml modes --corner typical \
+		--samples 0 -j 1 --at flo=2.4e9 --out $(MODES_OUT)/ghz
+
+# Each config:bench pair runs at typical and at the four crossing corners.
+# The corners are appended to a copy of the configuration, so a pair may
+# name any configuration, of any kind. A failed pair fails the target once
+# every pair has run.
+CROSSING_CORNERS = typical,slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+CROSSINGS = benches/blocks/blocks.toml:gm_code \
+            benches/blocks/blocks.toml:review_op \
+            benches/blocks/blocks.toml:review_ac \
+            benches/blocks/blocks.toml:review_filter \
+            benches/crossings_circuit.toml:crossing
+
+# arguments of one bench
+crossing_args_review_op = $(WINDOW_CODES)
+crossing_args_review_ac = $(WINDOW_CODES)
+
+crossing_config = $(firstword $(subst :, ,$(1)))
+crossing_bench  = $(lastword $(subst :, ,$(1)))
+crossing_name   = $(basename $(notdir $(call crossing_config,$(1)))).$(call crossing_bench,$(1))
+crossing_run    = echo "--- $(1)"; \
+	{ echo '\# written by make crossings'; echo 'include = "$(call crossing_config,$(1))"'; sed '/^include/d' benches/crossings.toml; } \
+		> $(CROSSINGS_OUT)/$(call crossing_name,$(1)).toml; \
+	BHANU_CASE_JOBS=$(CROSSING_JOBS) signoff sim $(CROSSINGS_OUT)/$(call crossing_name,$(1)).toml \
+		$(call crossing_bench,$(1)) --corner $(CROSSING_CORNERS) --samples 0 -j 1 \
+		$(crossing_args_$(call crossing_bench,$(1))) --out $(CROSSINGS_OUT)/$(call crossing_name,$(1)) \
+		|| failed="$$failed $(1)";
+
+crossings: all
+	@mkdir -p $(CROSSINGS_OUT)
+	@failed=""; \
+	$(foreach pair,$(CROSSINGS),$(call crossing_run,$(pair))) \
+	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed" >&2; exit 1; fi
+
+# ----------------------------------------------------------------------------
+# Layout of the core leaves
+# ----------------------------------------------------------------------------
+
+MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+# Magic runs in the output folder, where it writes every cell it draws. The
+# folder is emptied first, because Magic would load and draw over old cells.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	@for cell in tail_mirror gm fold quad reset; do test -s build/layout/$$cell.mag || exit 1; done
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout doc/core_layout.png

@@ -13,15 +13,18 @@ from benches import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
-TONE_LO      = 2.4e9
-OFF_OFFSET   = 10e6
-RIPPLE       = 30e-3
-TONE_DBM     = -20.0
-FRAME_PHASE  = "045"
-P1DB_PHASE   = "045"
-RELTOL       = 1e-3
-DAC_LINES    = 31
-TABLE        = ROOT / "logic" / "bhanu_coefficients.svh"
+TONE_LO        = 2.4e9
+OFF_OFFSET     = 10e6
+RIPPLE         = 30e-3
+TONE_DBM       = -20.0
+FRAME_PHASE    = "045"
+P1DB_PHASE     = "045"
+MODES_PHASE    = "045"
+CROSSING_PHASE = "045"
+BANDWIDTH      = 4e6
+RELTOL         = 2e-3
+DAC_LINES      = 31
+TABLE          = ROOT / "logic" / "bhanu_coefficients.svh"
 
 # ------------------------------------------------------------------
 # Stimulus values
@@ -45,6 +48,29 @@ def p1db_case(dbm):
     return tone_case(measure.p1db_name(dbm).removesuffix(".dat"), dbm, P1DB_PHASE)
 
 
+def mode_case(sel):
+    """Tone case at sel, with the window clock at 32 times its bandwidth."""
+    name, values = tone_case(measure.mode_name(sel).removesuffix(".dat"), TONE_DBM, MODES_PHASE)
+    values |= {"bw": f"{BANDWIDTH / (sel + 1):.10g}",
+               "sel0": "{vdd}" if sel & 1 else "0",
+               "sel1": "{vdd}" if sel & 2 else "0"}
+    return name, values
+
+
+def mode_cases():
+    return [mode_case(sel) for sel in measure.selections()]
+
+
+def crossing_case(lo):
+    name, values = tone_case(measure.crossing_name(lo).removesuffix(".dat"), TONE_DBM, CROSSING_PHASE)
+    return name, values | {"flo": f"{lo:g}"}
+
+
+def crossing_cases():
+    """One phase of the band bench at each band edge, and the quiet case of the zero bench."""
+    return [crossing_case(lo) for lo in measure.CROSSING_LOS] + [("quiet", AT_TONE_LO)]
+
+
 AT_TONE_LO = {"flo": f"{TONE_LO:g}"}
 
 BENCHES = {
@@ -58,6 +84,9 @@ BENCHES = {
     "frame": (AT_TONE_LO | {"nreset": "40", "nextreset": "1"},
               [tone_case("frame", TONE_DBM, FRAME_PHASE)]),
     "p1db":  (AT_TONE_LO, [p1db_case(dbm) for dbm in measure.P1DB_FIRST]),
+    # The sels are read from BHANU_SELS when the bench runs.
+    "modes": ({}, mode_cases),
+    "crossing": ({}, crossing_cases()),
 }
 
 DEFAULTS = {"arf": "0", "frf": "{flo}", "prf": "0", "aripple": "0", "pripple": "0", "bw": "4meg",
@@ -81,6 +110,17 @@ def first_code(path=TABLE):
     if not found:
         raise CaseError(f"{path}: no entry for index 0")
     return int(found.group(1))
+
+
+def selection(values):
+    """sel from the levels of the sel0 and sel1 pins, "0" or "{vdd}"."""
+    bits = []
+    for pin in ("sel0", "sel1"):
+        level = values[pin]
+        if level not in ("0", "{vdd}"):
+            raise CaseError(f"{pin} = {level} is neither 0 nor {{vdd}}")
+        bits.append(level != "0")
+    return int(bits[0]) + 2 * int(bits[1])
 
 
 def reset_state(code, sel):
@@ -155,12 +195,17 @@ quit
 """
 
 
+def case_deck(name, values, header, netlist, code, convergence):
+    """Deck of one case, started in the reset state of the case's own sel."""
+    return deck(name, values, header, netlist, reset_state(code, selection(values)), convergence)
+
+
 # ------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------
 
-def run_case(folder, name, values, header, netlist, start, convergence):
-    (folder / f"{name}.sp").write_text(deck(name, values, header, netlist, start, convergence))
+def run_case(folder, name, values, header, netlist, code, convergence):
+    (folder / f"{name}.sp").write_text(case_deck(name, values, header, netlist, code, convergence))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
@@ -182,7 +227,7 @@ def run_case(folder, name, values, header, netlist, start, convergence):
 
 def run_cases(pool, cases, context):
     jobs = [pool.submit(run_case, context["folder"], name, context["base"] | changes, context["header"],
-                        context["netlist"], context["start"], context["convergence"])
+                        context["netlist"], context["code"], context["convergence"])
             for name, changes in cases]
     for job in jobs:
         job.result()
@@ -202,14 +247,15 @@ def main(arguments):
 
     overrides, cases = BENCHES[bench]
     base = DEFAULTS | overrides
-    sel = int(base["sel0"] != "0") + 2 * int(base["sel1"] != "0")
     workers = int(os.environ.get("BHANU_CASE_JOBS", "1"))
     convergence = os.environ.get("BHANU_CONVERGENCE") == "1"
 
     try:
+        if callable(cases):
+            cases = cases()
         local_sources(folder)
         context = {"folder": folder, "base": base, "header": header, "netlist": netlist,
-                   "start": reset_state(first_code(), sel), "convergence": convergence}
+                   "code": first_code(), "convergence": convergence}
         with ThreadPoolExecutor(max_workers=workers) as pool:
             run_cases(pool, cases, context)
             if bench == "p1db":

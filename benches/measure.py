@@ -14,6 +14,9 @@ AVERAGE_CYCLES = 4
 MINIMUM_ROWS   = 10
 
 PHASES = ("000", "045", "090", "135")
+SELS   = (0, 1, 2, 3)
+
+CROSSING_LOS = (5e7, 2.5e9)
 
 P1DB_FIRST     = (-20.0, -12.0)
 P1DB_STEP      = 4.0
@@ -149,6 +152,30 @@ def largest_output(held_cases):
     return float(np.max(np.abs(np.asarray(held_cases, dtype=float))))
 
 
+def smallest_output(held_cases):
+    if len(held_cases) == 0:
+        raise MeasurementError("no case to take the smallest output of")
+    return float(np.min(np.abs(np.asarray(held_cases, dtype=float))))
+
+
+def mode_error(outputs):
+    """Largest departure of a sel's held output from that of sel 0, in percent, with its sign.
+
+    outputs maps sel to held output. A sel whose output has the opposite
+    sign to that of sel 0 departs by more than 100%.
+    """
+    if 0 not in outputs:
+        raise MeasurementError("mode error needs the output of sel 0")
+    others = [sel for sel in sorted(outputs) if sel != 0]
+    if not others:
+        raise MeasurementError("mode error needs a sel other than 0")
+    reference = outputs[0]
+    if reference == 0:
+        raise MeasurementError("the output of sel 0 is zero")
+    errors = [100 * (outputs[sel] / reference - 1) for sel in others]
+    return float(max(errors, key=abs))
+
+
 def rejection_db(on, off):
     if not (on > 0 and off > 0):
         raise MeasurementError(f"rejection needs positive outputs (on {on:.4g}, off {off:.4g})")
@@ -244,6 +271,29 @@ def phase_outputs(folder, prefix, column):
     return largest_output([held(folder, name, column) for name in phase_names(prefix)])
 
 
+def selections(text=None):
+    """The sels a modes run covers: BHANU_SELS (for example "0,3"), else all four."""
+    if text is None:
+        text = os.environ.get("BHANU_SELS", ",".join(str(sel) for sel in SELS))
+    try:
+        sels = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise MeasurementError(f"sel list '{text}' is not a list of integers") from None
+    if len(set(sels)) != len(sels) or not set(sels) <= set(SELS):
+        raise MeasurementError(f"sel list '{text}' repeats a sel or holds one outside 0 to 3")
+    if 0 not in sels or len(sels) < 2:
+        raise MeasurementError(f"sel list '{text}' needs sel 0 and at least one other")
+    return tuple(sorted(sels))
+
+
+def mode_name(sel):
+    return f"sel{sel}.dat"
+
+
+def crossing_name(lo):
+    return f"on_{lo / 1e6:g}mhz.dat"
+
+
 def p1db_name(dbm):
     return f"p1db_{'m' if dbm < 0 else 'p'}{abs(dbm):g}.dat"
 
@@ -308,12 +358,34 @@ def p1db_bench(folder):
     ]
 
 
+def modes_bench(folder):
+    sels = selections()
+    outputs = {sel: held(folder, mode_name(sel), "vif") for sel in sels}
+    figures = [(f"sel{sel}_mv", 1e3 * outputs[sel]) for sel in sels]
+    return figures + [
+        ("error_pct",   mode_error(outputs)),
+        ("smallest_mv", 1e3 * smallest_output(list(outputs.values()))),
+        ("start_mv",    1e3 * start(folder, [mode_name(sel) for sel in sels])),
+    ]
+
+
+def crossing_bench(folder):
+    names = [crossing_name(lo) for lo in CROSSING_LOS]
+    figures = [(name.removesuffix(".dat") + "_mv", 1e3 * abs(held(folder, name, "vif"))) for name in names]
+    return figures + [
+        ("offset_mv", 1e3 * held(folder, "quiet.dat", "vif")),
+        ("start_mv",  1e3 * start(folder, names + ["quiet.dat"])),
+    ]
+
+
 BENCHES = {
-    "tone":  tone_bench,
-    "band":  band_bench,
-    "zero":  zero_bench,
-    "frame": frame_bench,
-    "p1db":  p1db_bench,
+    "tone":     tone_bench,
+    "band":     band_bench,
+    "zero":     zero_bench,
+    "frame":    frame_bench,
+    "p1db":     p1db_bench,
+    "modes":    modes_bench,
+    "crossing": crossing_bench,
 }
 
 

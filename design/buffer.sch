@@ -12,13 +12,13 @@ C {iopin.sym} -400 -440 0 0 {name=p_out_p lab=out_p}
 C {iopin.sym} -400 -420 0 0 {name=p_out_n lab=out_n}
 C {iopin.sym} -400 -400 0 0 {name=p_if_p lab=if_p}
 C {iopin.sym} -400 -380 0 0 {name=p_if_n lab=if_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MFP l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MFP l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l272515984 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l504012916 lab=if_p}
 C {lab_pin.sym} -20 0 0 0 {name=l3175316947 lab=out_p}
 C {lab_pin.sym} 20 0 0 1 {name=l1881128543 lab=VSS}
-T {10 um2 for a 5 mV offset budget} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MFN l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 um2 for 0.6 mV offset sigma} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MFN l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1391931877 lab=VDD}
 C {lab_pin.sym} 220 30 0 1 {name=l2399117531 lab=if_n}
 C {lab_pin.sym} 180 0 0 0 {name=l2311018134 lab=out_n}

@@ -41,19 +41,20 @@ R7   the operating point leaves the reset         gain and       the case deck h
      switches off, so a 5-cycle reset lifted the  offset at      their reset state and the loads at VDD at    the held output of the frame bench (full
      loads only to 0.84 V at slow_cold            slow_cold      the operating point; the frame bench runs a  40-cycle reset) against the tone bench's
                                                                  full 40-cycle reset                          case of the same phase
-R8   with R6 and R7 the output is 38.9 mV at      margin to      gain figures re-measured with R6 and R7;     band and tone benches at every corner; a
-     2.5 GHz at every corner, margin that can     spend          the margin is not spent yet                  gain budget per corner is still to be
-     be traded for offset                                                                                     written
-R9   20 samples at 2.4 GHz give about 16 mV at    breaks         not fixed yet: the quad is still 6/0.13 um   the offset row's 20-sample run (zero
-     3 sigma against 12 mV; the quad's mismatch   offset                                                      bench), listed in the pending list
-     sets it at every LO edge
+R8   with R6 and R7 the output is 38.9 mV at      margin to      gain figures re-measured with R6 and R7;     band and tone benches at every corner;
+     2.5 GHz at every corner, margin that can     spend          part of the margin spent on a larger quad    ``make review-op`` and ``make review-ac``
+     be traded for offset                                        (R9), at least 31 mV kept on the             at every corner for the gain budget
+                                                                 schematic
+R9   20 samples at 2.4 GHz give about 16 mV at    breaks         quad 32/0.3 um (8 fingers), followers        ``make offset-budget`` (20 seeds, quiet
+     3 sigma against 12 mV; the quad's mismatch   offset         40/0.5 um, chosen from runs of the quad's    case, mismatch per block); the offset
+     sets it at every LO edge                                    share against the gain at fast_hot           row's 20-sample run, extracted
 R10  about 190 CPU-minutes of transients per CI   CI on a        LO and clock with tanh edges and no          CPU time of the whole CI run, recorded in
      run, where a CI machine can have 2 cores     2-core         breakpoints; no zero-input case in the band  the README with a line per bench
      and 120 minutes                              machine        and tone benches; a short start; the step
                                                                  bound relaxed at a 50 MHz LO
-R11  rejection 19.94 dB at slow_cold against      rejection      coefficient table from the typical block     tone bench at every corner; a block run of
-     19 dB with a synthetic table                 margin         run of gm against code; DAC base resized so  gm over one window at each corner is still
-                                                                 no entry clips; filter corner 5.6 to 6.5     to be written
+R11  rejection 19.94 dB at slow_cold against      rejection      coefficient table from the typical block     tone bench at every corner; ``make
+     19 dB with a synthetic table                 margin         run of gm against code; DAC base resized so  review-window``: gm over one window at
+                                                                 no entry clips; filter corner 5.6 to 6.5     each corner against the ideal window
                                                                  times each bandwidth
 ==== ============================================ ============== ============================================ ============================================
 
@@ -130,8 +131,28 @@ reset, held -37.97 mV at typical for the 45 degree tone case, against
 **R8.** The band and tone benches now run with R6 and R7 at every corner.
 The gain budget per corner is not written yet.
 
-**R9.** The offset row's 20-sample run is in the CI run. No offset budget
-block by block has been run yet.
+**R9.** ``make offset-budget`` runs the zero bench's quiet case (typical,
+2.4 GHz) over the offset row's 20 seeds with the mismatch of one block
+alone, in an analysis copy of the netlist (mm_ok=0 on every other device).
+The budget before and after the resizing is below (IF port, sigma over the
+seeds; the first sizing with 12 seeds).
+
+=============================== ====================== ======================
+Mismatch in                     quad 6/0.13 um,        quad 32/0.3 um,
+                                followers 20/0.5 um    followers 40/0.5 um
+=============================== ====================== ======================
+quad alone                      6.44 mV                2.42 mV
+buffer alone                    0.85 mV                0.90 mV
+every block but quad and buffer 0.02 mV                not run
+every block                     not run                2.42 mV, mean -0.12 mV
+=============================== ====================== ======================
+
+The whole-circuit sigma of 2.42 mV gives 7.4 mV at 3 sigma about the mean
+on the schematic, against the 9 mV aimed at. The same 20 seeds on the
+extracted core (fingers of 4 um in the quad) gave a sigma of 2.64 mV and a
+mean of -0.93 mV, 8.9 mV at 3 sigma. The quad sizes tried and their gain
+are in the failure note on the offset at 2.4 GHz. The offset row's own
+20-sample run is in the CI run.
 
 **R10.** A pulse LO cost 113 s of CPU a transient, a tanh LO and clock 65 s
 (scratch decks of the tone case at typical with the first sizing, see the
@@ -147,8 +168,28 @@ at code 0 to 1.047 mS at code 31, a ratio of 0.449, so no table entry clips
 and the largest step error is 1.95%. The first table clipped its first and
 last four entries at code 0. ``make review-filter`` gives a filter corner of
 22.6 to 23.5 MHz at sel 0 over the three corners, and 5.5 to 6.5 times the
-bandwidth at every sel. The gm-over-the-window run at each corner is not
-written yet.
+bandwidth at every sel.
+
+``make review-window`` drives the DAC through one window with the table's
+codes at 128 MHz and takes gm from the pair's drain currents under a fixed
+5 mV input (extracted core). The window's values at the middle of its first
+and last cycles, its lag (centre of the part above 80% of the peak against
+the window's middle) and its rms departure from the ideal 0.75 - 0.25 cos
+are below, with the rejection of a tone 10 MHz off the LO that the window
+gives (worst of four start phases, 22.29 dB for the ideal window).
+
+=========== ======== ========= ========= ========== =========== ============
+Corner      Peak gm  First     Last      Lag        rms error   Rejection
+=========== ======== ========= ========= ========== =========== ============
+typical     1.090 mS 0.467     0.461     -0.08 cyc  2.8%        22.65 dB
+slow_cold   1.133 mS 0.495     0.492     -0.01 cyc  1.0%        22.28 dB
+fast_hot    1.047 mS 0.442     0.431     -0.15 cyc  4.7%        23.01 dB
+=========== ======== ========= ========= ========== =========== ============
+
+The filter's lag is under a sixth of a cycle, and the window's floor sits
+3 to 6% under the ideal 0.5 at typical and fast_hot, where gm flattens at
+the top codes. Each corner's window rejects as well as the ideal one or
+better, so the 20.5 dB aimed at holds with about 2 dB to spare.
 
 3 Loops and start-up
 --------------------
@@ -156,3 +197,24 @@ written yet.
 The design has no feedback amplifier and no self-biased block. The RF
 common-mode replica has no loop, and every bias comes from the ibias pin
 through mirrors, so no stability or start-up run applies.
+
+4 Cases from a second reading of the plan
+-----------------------------------------
+
+Two more cases were found by reading the plan against the requirements.
+Both held for the plan.
+
+**C1.** The plan's offset budget left out the quad's V_GS mismatch acting on
+the fold-node capacitance. The node steps at every LO edge, and its charge
+moves from one output to the other in proportion to the LO frequency. The
+runs of R9 show this term setting the whole offset with a 6/0.13 um quad.
+The quad was sized with the fold node's load in view (32/0.3 um), and the
+offset row is met on the extracted core (R9).
+
+**C2.** No transistor run used sel 1 to 3, so a load or filter enable wired
+wrong could pass every row at sel 0. The modes bench now runs the tone case
+at a 50 MHz LO at every sel with its own window clock, at every corner, and
+two rows of the project's own hold each output at 25 mV or more and within
+10% of the sel 0 output. With loads 2 to 4 never switched in, a copy of the
+bench gave a 165% departure. A 2.4 GHz run at sel 3 is kept outside CI
+(``make modes-ghz``, described with the bandwidth modes).

@@ -74,3 +74,60 @@ def test_off_tone_sits_10_mhz_above_the_lo():
     assert changes["off_045"]["frf"] == "{flo + 1e+07}"
     assert changes["on_045"]["frf"] == "{flo}"
     assert changes["on_045"]["prf"] == "45"
+
+
+# ------------------------------------------------------------------
+# Bandwidth modes
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("sel, clock, pins", [(0, 128e6, ("0", "0")), (1, 64e6, ("{vdd}", "0")),
+                                              (2, 128e6 / 3, ("0", "{vdd}")), (3, 32e6, ("{vdd}", "{vdd}"))])
+def test_mode_case_clock_and_pins(sel, clock, pins):
+    name, values = cases.mode_case(sel)
+    assert name == f"sel{sel}"
+    assert 32 * float(values["bw"]) == pytest.approx(clock, rel=1e-9)
+    assert (values["sel0"], values["sel1"]) == pins
+    assert cases.selection(values) == sel
+    assert values["prf"] == "45"
+    assert float(values["arf"]) == pytest.approx(0.0632456, rel=1e-5)
+
+
+@pytest.mark.parametrize("sel, enables", [(0, ["{vdd}"] * 3), (2, ["0", "0", "{vdd}"]), (3, ["0"] * 3)])
+def test_mode_deck_starts_with_its_own_loads(sel, enables):
+    name, changes = cases.mode_case(sel)
+    text = cases.case_deck(name, cases.DEFAULTS | changes, "header.spice", "cells.spice", 2, False)
+    levels = conditions(text)
+    assert [levels[f"en{bank}"] for bank in (1, 2, 3)] == enables
+    assert re.search(rf"^\.param bw = {re.escape(changes['bw'])}$", text, re.M)
+
+
+@pytest.mark.parametrize("level", ["1.2", "vdd", ""])
+def test_selection_refuses_other_levels(level):
+    with pytest.raises(CaseError):
+        cases.selection({"sel0": level, "sel1": "0"})
+
+
+def test_mode_cases_follow_bhanu_sels(monkeypatch):
+    monkeypatch.delenv("BHANU_SELS", raising=False)
+    assert [name for name, _ in cases.mode_cases()] == ["sel0", "sel1", "sel2", "sel3"]
+    monkeypatch.setenv("BHANU_SELS", "3,0")
+    assert [name for name, _ in cases.mode_cases()] == ["sel0", "sel3"]
+    monkeypatch.setenv("BHANU_SELS", "0,three")
+    with pytest.raises(measure.MeasurementError):
+        cases.mode_cases()
+
+
+def test_mode_and_crossing_names_are_those_the_measurements_read(monkeypatch):
+    monkeypatch.delenv("BHANU_SELS", raising=False)
+    assert {f"{name}.dat" for name, _ in cases.mode_cases()} == {measure.mode_name(sel) for sel in measure.SELS}
+    names = {f"{name}.dat" for name, _ in cases.BENCHES["crossing"][1]}
+    assert names == {measure.crossing_name(lo) for lo in measure.CROSSING_LOS} | {"quiet.dat"}
+
+
+def test_crossing_cases_set_their_own_lo():
+    changes = dict(cases.BENCHES["crossing"][1])
+    assert float(changes["on_50mhz"]["flo"]) == 5e7
+    assert float(changes["on_2500mhz"]["flo"]) == 2.5e9
+    assert changes["on_2500mhz"]["prf"] == "45"
+    assert float(changes["quiet"]["flo"]) == 2.4e9
+    assert "arf" not in changes["quiet"]

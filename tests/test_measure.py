@@ -107,7 +107,7 @@ def run_measure(bench, folder, environment=None):
     arguments = [sys.executable, "-m", "benches.measure", bench]
     if folder is not None:
         arguments.append(str(folder))
-    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    env = {name: value for name, value in os.environ.items() if name not in ("SIGNOFF_DIR", "BHANU_SELS")}
     env.update(environment or {})
     return subprocess.run(arguments, cwd=ROOT, env=env, capture_output=True, text=True)
 
@@ -181,6 +181,54 @@ def test_largest_output_both_orders(cases):
 def test_largest_output_of_nothing_fails():
     with pytest.raises(MeasurementError):
         measure.largest_output([])
+
+
+@pytest.mark.parametrize("cases", [[40e-3, -38e-3, 45e-3], [45e-3, 40e-3, -38e-3], [-38e-3, 45e-3, 40e-3]])
+def test_smallest_output_both_orders(cases):
+    assert measure.smallest_output(cases) == pytest.approx(38e-3, rel=1e-12)
+
+
+def test_smallest_output_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        measure.smallest_output([])
+
+
+# ------------------------------------------------------------------
+# Bandwidth modes
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("outputs, expected", [
+    ({0: -40e-3, 1: -40.4e-3, 2: -38.8e-3, 3: -40.8e-3}, -3.0),
+    ({0: -40e-3, 1: -38.8e-3, 2: -40.4e-3, 3: -41.6e-3}, 4.0),
+    ({3: 41.6e-3, 2: 40.4e-3, 1: 38.8e-3, 0: 40e-3}, 4.0),
+    ({0: 40e-3, 3: 80e-3}, 100.0),
+    ({0: 40e-3, 3: 20e-3}, -50.0),
+    ({0: 40e-3, 1: 40e-3, 3: -40e-3}, -200.0),
+])
+def test_mode_error(outputs, expected):
+    assert measure.mode_error(outputs) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("outputs", [{1: 40e-3, 3: 41e-3}, {0: 40e-3}, {0: 0.0, 1: 40e-3}])
+def test_mode_error_refuses_bad_outputs(outputs):
+    with pytest.raises(MeasurementError):
+        measure.mode_error(outputs)
+
+
+@pytest.mark.parametrize("text, sels", [("0,1,2,3", (0, 1, 2, 3)), ("0,3", (0, 3)), ("3,0", (0, 3))])
+def test_selections(text, sels):
+    assert measure.selections(text) == sels
+
+
+@pytest.mark.parametrize("text", ["", "0,x", "1,2", "0", "0,0,3", "0,4", "0;3"])
+def test_selections_refuse_garbled_lists(text):
+    with pytest.raises(MeasurementError):
+        measure.selections(text)
+
+
+def test_selections_default_to_every_sel(monkeypatch):
+    monkeypatch.delenv("BHANU_SELS", raising=False)
+    assert measure.selections() == (0, 1, 2, 3)
 
 
 # ------------------------------------------------------------------
@@ -393,6 +441,74 @@ def test_frame_bench(tmp_path):
     assert figures(result.stdout) == {"power_mw": pytest.approx(1.7, rel=1e-4),
                                       "held_mv": pytest.approx(5.0, rel=1e-6),
                                       "start_mv": pytest.approx(1.0, rel=1e-6)}
+
+
+MODES = {0: -40e-3, 1: -40.4e-3, 2: -38.8e-3, 3: -40.8e-3}
+
+
+def test_modes_bench(tmp_path):
+    for sel, output in MODES.items():
+        write_case(tmp_path, measure.mode_name(sel), (output, 0.0))
+    result = run_measure("modes", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["sel0_mv", "sel1_mv", "sel2_mv", "sel3_mv", "error_pct", "smallest_mv", "start_mv"]
+    assert [values[f"sel{sel}_mv"] for sel in MODES] == pytest.approx([-40.0, -40.4, -38.8, -40.8], abs=1e-4)
+    assert values["error_pct"] == pytest.approx(-3.0, abs=1e-3)
+    assert values["smallest_mv"] == pytest.approx(38.8, abs=1e-4)
+    assert values["start_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_modes_bench_over_fewer_sels(tmp_path):
+    for sel in (0, 3):
+        write_case(tmp_path, measure.mode_name(sel), (MODES[sel], 0.0))
+    result = run_measure("modes", tmp_path, {"BHANU_SELS": "0,3"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["sel0_mv", "sel3_mv", "error_pct", "smallest_mv", "start_mv"]
+    assert values["error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert values["smallest_mv"] == pytest.approx(40.0, abs=1e-4)
+
+
+def test_modes_bench_without_a_sel_exits_non_zero(tmp_path):
+    for sel in (0, 1, 3):
+        write_case(tmp_path, measure.mode_name(sel), (MODES[sel], 0.0))
+    result = run_measure("modes", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sel2.dat" in result.stderr
+
+
+def test_modes_bench_with_garbled_sels_exits_non_zero(tmp_path):
+    for sel, output in MODES.items():
+        write_case(tmp_path, measure.mode_name(sel), (output, 0.0))
+    result = run_measure("modes", tmp_path, {"BHANU_SELS": "0,1,,3"})
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def write_crossing(folder, names=("on_50mhz.dat", "on_2500mhz.dat", "quiet.dat")):
+    holds = {"on_50mhz.dat": -46e-3, "on_2500mhz.dat": 30e-3, "quiet.dat": -0.4e-3}
+    for name in names:
+        write_case(folder, name, (holds[name], 0.0))
+
+
+def test_crossing_bench(tmp_path):
+    write_crossing(tmp_path)
+    result = run_measure("crossing", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"on_50mhz_mv": pytest.approx(46.0, abs=1e-4),
+                                      "on_2500mhz_mv": pytest.approx(30.0, abs=1e-4),
+                                      "offset_mv": pytest.approx(-0.4, abs=1e-4),
+                                      "start_mv": pytest.approx(3.0, abs=1e-6)}
+
+
+def test_crossing_bench_without_quiet_case_exits_non_zero(tmp_path):
+    write_crossing(tmp_path, names=("on_50mhz.dat", "on_2500mhz.dat"))
+    result = run_measure("crossing", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "quiet.dat" in result.stderr
 
 
 def write_p1db(folder, deficits, sign=1):

@@ -63,8 +63,10 @@ short start gave -38.29 mV for the same case (0.8% apart).
 
 ## 2 Set-up
 
-The tools come with the machine: ngspice 45, xschem, Icarus Verilog, the IHP
-SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command.
+The tools come with the machine: ngspice 45, xschem, Icarus Verilog, Magic,
+the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off
+command. `make layout-plot` also needs the klayout Python module of
+`$PYTHON_EXE`.
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF
 OPEN` and `SIGNOFF FAIL` do not. Python needs numpy and pytest.
 
@@ -91,7 +93,13 @@ in the design review.
 | `make review-op`   | operating points of the core at the window's edge and peak codes     |
 | `make review-ac`   | share of the pair's RF current reaching the quad, follower gain      |
 | `make review-filter` | corner of the tail filter at every sel                             |
+| `make review-window` | pair gm over one window at every corner against the ideal window   |
+| `make offset-budget` | offset over the 20 seeds with the mismatch of one block at a time  |
 | `make mim-area`    | MIM area of the whole IP against the kit's recommended total         |
+| `make layout`      | the five core leaves drawn by `layout/core.tcl` (also part of `make all`) |
+| `make layout-plot` | the drawn core as `doc/core_layout.png`                              |
+| `make modes-ghz`   | sel 0 and sel 3 at a 2.4 GHz LO, typical                             |
+| `make crossings`   | the shortest benches at the four crossing corners                    |
 
 ## 3 CPU time
 
@@ -120,7 +128,8 @@ step bound is 100 ps.
 |----------|-----------------------------------------------------------------------|
 | design   | xschem leaves, `core.spice` and `bhanu.spice` above them              |
 | logic    | window sequencer, co-simulation wrapper, coefficient table and its generator |
-| benches  | bench stimulus, the case runner, the measurements and the block runs  |
-| signoff  | sign-off configuration, the locked limits and the pending list        |
+| benches  | bench stimulus, the case runner, the measurements, the block runs and the leaf benches |
+| layout   | Magic script of the core leaves, their corners, and the plot script   |
+| signoff  | sign-off configurations (whole IP and each drawn leaf), the locked limits and the pending list |
 | tests    | pytest tests, test inputs (cases) and planted faults (faults)         |
-| doc      | design review and failure notes                                       |
+| doc      | design review, failure notes, bandwidth modes, crossings and the core plot |
