@@ -81,7 +81,7 @@ BENCHES = {
                            ("ripple_090", {"aripple": f"{RIPPLE:g}", "pripple": "90"})]),
     # A whole 40-cycle reset first, and the next reset after the hold,
     # so the power covers a frame that recharges the loads.
-    "frame": (AT_TONE_LO | {"nreset": "40", "nextreset": "1"},
+    "frame": (AT_TONE_LO | {"nreset": "40", "nhold": "8", "nextreset": "1"},
               [tone_case("frame", TONE_DBM, FRAME_PHASE)]),
     "p1db":  (AT_TONE_LO, [p1db_case(dbm) for dbm in measure.P1DB_FIRST]),
     # The sels are read from BHANU_SELS when the bench runs.
@@ -90,7 +90,7 @@ BENCHES = {
 }
 
 DEFAULTS = {"arf": "0", "frf": "{flo}", "prf": "0", "aripple": "0", "pripple": "0", "bw": "4meg",
-            "nreset": "2", "nextreset": "0", "sel0": "0", "sel1": "0"}
+            "nreset": "1", "nhold": "2", "nextreset": "0", "sel0": "0", "sel1": "0"}
 
 
 class CaseError(Exception):

@@ -9,13 +9,15 @@
 * The run starts in the state that a full reset leaves (the case deck holds
 * the driver outputs and the loads there at the operating point). The first
 * rising clock edge is at 0.1 ns, so the sequencer takes over within 0.4 ns.
-* After nreset cycles of reset come the 32-cycle window and the 8-cycle hold.
-* rst_n moves 0.2 ns after a falling clock edge. A bench stops just after
-* rst_n falls, or with tstop at the end of the next reset.
+* After nreset cycles of reset come the 32-cycle window and nhold cycles of
+* hold. The held output is flat to 0.02% over the 8-cycle hold of a frame,
+* so most cases hold for 2 cycles and are read over the second. rst_n moves
+* 0.2 ns after a falling clock edge. A bench stops just after rst_n falls,
+* or with tstop at the end of the next reset.
 .param tclk   = {1/(32*bw)}
 .param tedge  = 0.1n
 .param trise  = {tedge + (nreset - 0.5)*tclk + 0.2n}
-.param tfall  = {trise + 40*tclk}
+.param tfall  = {trise + (32 + nhold)*tclk}
 .param tnext  = {tfall + 40*tclk}
 .param tstop  = {tfall + 0.3n + nextreset*40*tclk}
 .tran {tmax} {tstop} 0 {tmax}

@@ -34,7 +34,7 @@ R4   psr_mv of 0.005 to 0.06 mV against a 3 mV    breaks both    the zero bench 
 R5   eight 50 pF loads take 270,000 um2 of MIM,   margin         the datasheet states the MIM total against   ``make mim-area``, which sums the
      1.54 times the kit's recommended total       (kit advice)   rule MIM.gR with its cause                   netlist's cap_cmim area
      (rule MIM.gR)
-R6   gear with a 50 ps step read the held output  every figure   trap, reltol 1e-3, 20 ps maximum step (a     ``make convergence``: tone and band benches
+R6   gear with a 50 ps step read the held output  every figure   trap, reltol 2e-3, 20 ps maximum step (a     ``make convergence``: tone and band benches
      12% low (22.18 against 25.1 mV, band bench,  about 12% low  fiftieth of the LO period below 1 GHz, at    at typical against the same with step and
      typical, 2.5 GHz)                                           most 100 ps)                                 reltol halved, within 1%
 R7   the operating point leaves the reset         gain and       the case deck holds the driver outputs in    ``start_mv`` printed by every bench, and
@@ -66,40 +66,40 @@ plain decks in ``benches/blocks`` run through ``signoff sim`` by the make
 targets named. The whole-circuit figures come from the CI sign-off run named
 in the README unless another run is named.
 
-**R1.** ``make review-op`` at edge code 2 and peak code 31, with the loads held
-at VDD (window start) and at the end-of-window level. Margins are V_DS less
-the model's saturation voltage, start to end of the window.
+**R1.** ``make review-op`` at edge code 2 and peak code 31, with the loads
+held at VDD (window start) and at the end-of-window level. The core is
+simulated from its schematic here, because the deck reads each device's
+saturation voltage by its schematic name. Margins are V_DS less the model's
+saturation voltage at the peak code, at the window's start, and for the quad
+at its end.
 
-=================== ========== ==================== ============= ================ ============= =============
-Corner, VDD         Peak tail  Tail margin, peak    Pair, peak    Windowed sink,   Fixed sink,   Quad, peak
-                                                                  peak             peak
-=================== ========== ==================== ============= ================ ============= =============
-typical, 1.2 V      156.5 uA   +0.071 V             +0.447 V      +0.055 V         +0.123 V      +0.420 V
-slow_cold, 1.05 V   147.9 uA   +0.064 V             +0.413 V      -0.018 V         +0.038 V      +0.396 V
-fast_hot, 1.08 V    154.4 uA   +0.035 V             +0.247 V      +0.039 V         +0.115 V      +0.199 V
-fast_hot, 1.32 V    163.2 uA   +0.060 V             +0.451 V      +0.102 V         +0.184 V      +0.415 V
-=================== ========== ==================== ============= ================ ============= =============
+=================== ========== ============ ============= ================ ============= =============
+Corner, VDD         Peak tail  Tail margin  Pair margin   Windowed sink    Fixed sink    Quad at end
+=================== ========== ============ ============= ================ ============= =============
+typical, 1.2 V      154.3 uA   +0.062 V     +0.277 V      +0.187 V         +0.212 V      +0.271 V
+slow_cold, 1.05 V   145.8 uA   +0.055 V     +0.245 V      +0.061 V         +0.079 V      +0.255 V
+fast_hot, 1.08 V    151.8 uA   +0.024 V     +0.077 V      +0.142 V         +0.170 V      +0.059 V
+fast_hot, 1.32 V    160.8 uA   +0.052 V     +0.283 V      +0.273 V         +0.304 V      +0.263 V
+=================== ========== ============ ============= ================ ============= =============
 
-The tail is saturated at every corner. The first sizing (40/1 um) was out of
-saturation at the peak at every corner, by 0.04 to 0.12 V. The windowed fold
-sinks leave saturation at slow_cold with VDD at 1.05 V (the trough of the
-supply ripple), and the quad's common-mode current is 43 to 56 uA against
-the 45 uA budget, so the end-of-window level is 0.79 V at fast_hot with
-1.08 V. Both stay open for the corner closure of the fold.
+Every device of the core is saturated at every corner. The windowed fold
+sinks were out of saturation at slow_cold with VDD at 1.05 V by 0.018 V
+before they were widened (see the failure note on the fold sinks).
 
-**R2.** ``make review-ac`` at the peak code. eta is the quad's RF current
-over the pair's low-frequency gm.
+**R2.** ``make review-ac`` at the peak code, with the core extracted. eta is
+the quad's RF current over the pair's low-frequency gm.
 
 ============= ========== =================== =================== ==============
 Corner        Pair gm    eta at 2.4 GHz      eta at 2.5 GHz      Follower gain
 ============= ========== =================== =================== ==============
-typical       1.047 mS   0.621               0.608               0.862
-fast_hot      0.992 mS   0.617               0.603               0.861
+typical       1.036 mS   0.654               0.641               0.866
+slow_cold     1.090 mS   0.674               0.661               0.868
+fast_hot      0.982 mS   0.597               0.585               0.864
 ============= ========== =================== =================== ==============
 
-eta is under the 0.68 that the plan's gain budget assumed, and the follower
-gain is just over 0.85. The band bench still gives 37.3 mV at 2.5 GHz at
-typical (``make convergence``).
+eta is under the 0.68 that the plan's gain budget assumed, most of all at
+fast_hot, where the extracted fold node costs about 0.09 against the
+schematic. The gain budget of R8 carries the measured values.
 
 **R3.** One whole-frame transient at a 2.4 GHz LO takes about 51 s of CPU on
 this machine (the zero bench's three cases at typical took 50.4 to 51.0 s
@@ -115,10 +115,12 @@ judged in the CI run.
 the kit's recommended 174,800 um2 (rule MIM.gR). The 48 load devices hold
 270,000 um2 of it.
 
-**R6.** ``make convergence`` at typical. The largest differences against the
-halved step and reltol were 0.62% (tone bench, on-frequency output 38.29 mV
-against 38.53 mV) and 0.46% (band bench, 37.29 mV against 37.46 mV at
-2.5 GHz, and 0.03% at 50 MHz).
+**R6.** ``make convergence`` at typical, on the extracted core with the
+relative tolerance at 2e-3 (see the failure note on the extracted core's run
+time). The largest differences against the halved step and reltol were
+0.44% (tone bench, on-frequency output 37.93 mV against 38.09 mV) and 0.50%
+(band bench, 36.85 mV against 37.04 mV at 2.5 GHz, and 0.02% at 50 MHz).
+The first circuit on its schematic, at 1e-3, gave 0.62% and 0.46%.
 
 **R7.** Every bench prints ``start_mv``, the larger distance of the two
 loads from VDD as the window opens. In the CI run it was 2.2 to 3.9 mV over

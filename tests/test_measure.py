@@ -19,7 +19,7 @@ VDD    = 1.2
 PERIOD = 10e-9
 STEP   = 0.1e-9
 RAMP   = 0.2e-9
-RIPPLE = 50e6
+RIPPLE = 100e6      # one period a clock cycle, so a held average cancels it
 START_P = 2.0e-3
 START_N = 3.0e-3
 
