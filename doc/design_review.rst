@@ -101,10 +101,9 @@ eta is under the 0.68 that the plan's gain budget assumed, most of all at
 fast_hot, where the extracted fold node costs about 0.09 against the
 schematic. The gain budget of R8 carries the measured values.
 
-**R3.** One whole-frame transient at a 2.4 GHz LO takes about 51 s of CPU on
-this machine (the zero bench's three cases at typical took 50.4 to 51.0 s
-each in ``make bench BENCH=zero``, and the tone bench's eight cases 405 s in
-``make convergence``). The CI wall time and CPU time are in the README.
+**R3.** One whole-frame transient at a 2.4 GHz LO took about 80 s of CPU in
+the last CI run (extracted core, 56,500 Newton iterations for the zero
+bench's quiet case). The CI wall time and CPU time are in the README.
 
 **R4.** The supply figure's tests in ``tests/test_measure.py`` give 0.3 mV
 for a 0.3 mV step at 0 degrees and none at 90, and 0.5 mV for 0.3 and
@@ -123,15 +122,38 @@ time). The largest differences against the halved step and reltol were
 The first circuit on its schematic, at 1e-3, gave 0.62% and 0.46%.
 
 **R7.** Every bench prints ``start_mv``, the larger distance of the two
-loads from VDD as the window opens. In the CI run it was 2.2 to 3.9 mV over
-every bench and corner, the largest in the zero bench at slow_cold, once the
-reset switches were widened (see the failure note on the loads opening the
-window under VDD). The frame bench, which starts with a whole 40-cycle
-reset, held -37.97 mV at typical for the 45 degree tone case, against
--38.29 mV for the same case in the tone bench's short start (0.83% apart).
+loads from VDD as the window opens. In the last CI run it was 2.2 to
+3.7 mV over every bench and corner but the zero bench at slow_cold, where it
+was 5.8 mV, over the 5 mV aimed at. The cases now start after one reset
+cycle instead of two, and the previous run, with two, gave at most 3.9 mV.
+The frame bench, which starts with a whole 40-cycle reset, held -37.85 mV
+at typical for the 45 degree tone case, against -38.03 mV for the same case
+in the tone bench's short start (0.5% apart).
 
-**R8.** The band and tone benches now run with R6 and R7 at every corner.
-The gain budget per corner is not written yet.
+**R8.** The gain budget per corner is below. Pair gm, eta and the follower
+gain come from ``make review-ac`` (extracted core), the quad's common-mode
+current, its drop over a window and the end-of-window level from the same
+run, the quad's margin at the window's end from ``make review-op``, and the
+measured output from the last CI run (band bench, 2.5 GHz LO, largest of
+four phases). The predicted output is the follower gain times eta times gm
+times 69.7 mV/mS (the plan's factor for a -20 dBm tone, 250 ns and 50 pF).
+
+=========== ========= ======= ======= ========= ========== ========== ============ ========== ==========
+Corner      Peak tail gm      eta,    Follower  Quad CM    CM drop    End level    Predicted  Measured
+                              2.5 GHz gain      current                            output     output
+=========== ========= ======= ======= ========= ========== ========== ============ ========== ==========
+typical     154.3 uA  1.036   0.641   0.866     49.7 uA    0.249 V    0.926 V      40.1 mV    37.0 mV
+slow_cold   145.8 uA  1.090   0.661   0.868     41.5 uA    0.208 V    0.847 V      43.6 mV    40.8 mV
+fast_hot    160.8 uA  0.982   0.585   0.864     55.8 uA    0.279 V    1.016 V      34.6 mV    32.7 mV
+=========== ========= ======= ======= ========= ========== ========== ============ ========== ==========
+
+The peak tail of slow_cold is taken at VDD 1.05 V, the others at their
+corner's VDD, and gm is in mS. The measured output is 5 to 8% under the
+prediction, about what the window's flattened top and the phase step of
+22.5 degrees leave out. The worst corner keeps 32.7 mV at 2.5 GHz with the
+core extracted, 31% over the specification's 25 mV, after the larger quad
+(R9) took about 3 mV of the schematic's margin and the extracted wiring
+about 4 mV more.
 
 **R9.** ``make offset-budget`` runs the zero bench's quiet case (typical,
 2.4 GHz) over the offset row's 20 seeds with the mismatch of one block
@@ -158,11 +180,14 @@ are in the failure note on the offset at 2.4 GHz. The offset row's own
 
 **R10.** A pulse LO cost 113 s of CPU a transient, a tanh LO and clock 65 s
 (scratch decks of the tone case at typical with the first sizing, see the
-failure note on pulse sources). The first CI run on a clean clone, with three
-or four cases of each run side by side, took 137 CPU-minutes with 25
-processes on 8 cores. With one case at a time in each run it took 113.8
-CPU-minutes and 18.9 minutes of wall time (the last CI run on a clean clone),
-with the breakdown per bench in the README.
+failure note on pulse sources). With the first circuit on its schematic the
+CI run took 113.8 CPU-minutes. With the core extracted it took 172.2, and
+169.3 after the relative tolerance went to 2e-3 and the cases to a 2-cycle
+hold (last CI run on a clean clone, breakdown per bench in the README). The
+run is over its 150 CPU-minute budget. A case of the same netlist took
+1.0 ms of CPU a Newton iteration alone and 1.4 ms with eight runs side by
+side, so fewer runs at a time (signoff run -j) is the next lever; it has not
+been measured over a whole run.
 
 **R11.** The coefficient table now comes from ``make table`` (typical,
 ``.ac`` at 10 kHz with ammeters on the pair's drains). gm runs from 0.470 mS

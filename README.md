@@ -21,45 +21,66 @@ fold made directly at the quad sources.
 
 ## 1 Results
 
-The table holds every row of the specification. The figures come from the
-sign-off run of `.ci/run` on a clean clone (`signoff run signoff/bhanu.toml`,
-4 MHz window, sel 0, 2.4 GHz LO unless the row names another), and each is
-the worst over the corners named. Every figure is from the schematic, because
-no layout is drawn yet. A row marked pending stands in `signoff/pending` with
-its reason.
+The table holds every row of the specification and the project's own rows.
+The figures come from the last sign-off run of `.ci/run` on a clean clone
+(`signoff run signoff/bhanu.toml`, 4 MHz window, sel 0, 2.4 GHz LO unless
+the row names another), and each is the worst over the corners named. The
+core (tail mirror, pair, fold, quad and reset) is simulated from its
+extracted layout (capacitance only), and the DAC, filter, loads, buffer and
+drivers from their schematics; this is the view named "extracted core". A
+row marked pending stands in `signoff/pending` with its reason.
 
-| Row                       | Figure                                   | Limit             | Corner                | View      | Bench  | Result                      |
-|---------------------------|------------------------------------------|-------------------|-----------------------|-----------|--------|-----------------------------|
-| function_typical          | 37.3 mV (2.5 GHz LO)                     | >= 25 mV          | typical               | schematic | band   | met                         |
-| function                  | 36.1 mV (fast_hot, 2.5 GHz LO)           | >= 25 mV          | every corner          | schematic | band   | met                         |
-| gain                      | 37.2 mV (fast_hot)                       | >= 25 mV          | every corner          | schematic | tone   | met on the schematic        |
-| rejection                 | 22.2 dB (slow_cold)                      | >= 19 dB          | every corner          | schematic | tone   | met                         |
-| supply_rejection          | 1.4e-5 mV (slow_cold)                    | <= 3 mV           | every corner          | schematic | zero   | met                         |
-| supply_rejection_mismatch | 0.025 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples   | schematic | zero   | met                         |
-| offset                    | 18.7 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples   | schematic | zero   | unmet, pending              |
-| power                     | 0.451 mW                                 | <= 1.5 mW         | typical               | schematic | frame  | met                         |
-| dynamic_range             | not measured                             | >= 44 dB          | every corner          | model     | model  | pending, model not built    |
-| model_agreement           | not measured                             | within 10%        | every corner          | model     | tone   | pending, model not built    |
-| dynamic_range_1mhz        | not measured                             | >= 50 dB          | every corner          | model     | model  | stretch, model not built    |
-| compression               | -9.4 dBm (slow_cold)                     | >= -12 dBm        | every corner          | schematic | p1db   | stretch, met                |
-| logic rows (5)            | not measured                             | see limits        | typical               | RTL, flow | logic  | pending, not built          |
+| Row                       | Figure                                   | Limit             | Corner                | View           | Bench  | Result                      |
+|---------------------------|------------------------------------------|-------------------|-----------------------|----------------|--------|-----------------------------|
+| function_typical          | 36.98 mV (2.5 GHz LO)                    | >= 25 mV          | typical               | extracted core | band   | met                         |
+| function                  | 32.70 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner          | extracted core | band   | met                         |
+| gain                      | 33.72 mV (fast_hot)                      | >= 25 mV          | every corner          | extracted core | tone   | met                         |
+| rejection                 | 21.17 dB (slow_cold)                     | >= 19 dB          | every corner          | extracted core | tone   | met                         |
+| supply_rejection          | 7.6e-4 mV (fast_hot)                     | <= 3 mV           | every corner          | extracted core | zero   | met                         |
+| supply_rejection_mismatch | 0.126 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples   | extracted core | zero   | met                         |
+| offset                    | 9.50 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples   | extracted core | zero   | met                         |
+| power                     | 0.448 mW                                 | <= 1.5 mW         | typical               | extracted core | frame  | met                         |
+| dynamic_range             | not measured                             | >= 44 dB          | every corner          | model          | model  | pending, model not built    |
+| model_agreement           | not measured                             | within 10%        | every corner          | model          | tone   | pending, model not built    |
+| dynamic_range_1mhz        | not measured                             | >= 50 dB          | every corner          | model          | model  | stretch, model not built    |
+| compression               | -9.57 dBm (slow_cold)                    | >= -12 dBm        | every corner          | extracted core | p1db   | stretch, met                |
+| logic rows (5)            | not measured                             | see limits        | typical               | RTL, flow      | logic  | pending, not built          |
+| modes_output (own)        | 47.02 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner          | extracted core | modes  | met                         |
+| modes_agreement (own)     | +0.62% (slow_cold, 50 MHz LO)            | within 10%        | every corner          | extracted core | modes  | met                         |
+
+Each drawn leaf also has its own configuration in `signoff/` (DRC with the
+kit's KLayout deck, LVS with Magic and Netgen, and one row on the leaf's
+extracted netlist at the three corners), and each passed in the same run.
+The leaf figures below come from `signoff run signoff/LEAF.toml` on the same
+sources, and the areas from the CI run.
+
+| Leaf        | Row               | Figure over the corners | Limit           | Area      |
+|-------------|-------------------|-------------------------|-----------------|-----------|
+| tail_mirror | tail_current      | 134.3 to 138.9 uA       | 130 to 146 uA   | 1207 um2  |
+| gm          | pair_gm           | 0.977 to 1.206 mS       | >= 0.93 mS      | 223 um2   |
+| fold        | sink_current      | 108.8 to 119.3 uA       | 98 to 126 uA    | 1101 um2  |
+| quad        | switch_vgs        | 0.282 to 0.444 V        | 0.25 to 0.65 V  | 309 um2   |
+| reset       | switch_resistance | 39.3 to 65.9 ohm        | <= 80 ohm       | 279 um2   |
 
 The same run gave these figures at each corner.
 
 | Figure (bench)                         | typical   | slow_cold | fast_hot  |
 |----------------------------------------|-----------|-----------|-----------|
-| On-frequency output, 50 MHz LO (band)  | 63.7 mV   | 64.3 mV   | 63.5 mV   |
-| On-frequency output, 2.5 GHz LO (band) | 37.3 mV   | 39.6 mV   | 36.1 mV   |
-| On-frequency output, 2.4 GHz LO (tone) | 38.3 mV   | 40.7 mV   | 37.2 mV   |
-| Output 10 MHz off the LO (tone)        | 2.90 mV   | 3.16 mV   | 2.69 mV   |
-| Rejection (tone)                       | 22.4 dB   | 22.2 dB   | 22.8 dB   |
-| Input 1 dB compression (p1db)          | above -8 dBm | -9.4 dBm | above -8 dBm |
-| Loads under VDD as the window opens    | 3.1 mV    | 3.9 mV    | 2.5 mV    |
+| On-frequency output, 50 MHz LO (band)  | 65.1 mV   | 66.1 mV   | 64.4 mV   |
+| On-frequency output, 2.5 GHz LO (band) | 37.0 mV   | 40.8 mV   | 32.7 mV   |
+| On-frequency output, 2.4 GHz LO (tone) | 38.0 mV   | 41.1 mV   | 33.7 mV   |
+| Output 10 MHz off the LO (tone)        | 3.16 mV   | 3.60 mV   | 2.70 mV   |
+| Rejection (tone)                       | 21.6 dB   | 21.2 dB   | 21.9 dB   |
+| Input 1 dB compression (p1db)          | above -8 dBm | -9.6 dBm | above -8 dBm |
+| Loads under VDD as the window opens    | 3.7 mV    | 5.8 mV    | 2.3 mV    |
 
 The compression search stops at -8 dBm, so "above -8 dBm" means that the gain
 had not fallen 1 dB there. The frame bench, which starts with a whole 40-cycle
-reset, held -37.97 mV for the tone case of 45 degrees, where the tone bench's
-short start gave -38.29 mV for the same case (0.8% apart).
+reset and holds for the frame's 8 cycles, held -37.85 mV for the tone case of
+45 degrees, where the tone bench's short start gave -38.03 mV for the same
+case (0.5% apart). The zero bench's start at slow_cold, 5.8 mV under VDD, is
+over the 5 mV aimed at for the start state since the cases start after one
+reset cycle instead of two.
 
 ## 2 Set-up
 
@@ -103,24 +124,33 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 113.8
-CPU-minutes (user plus system, from `time bash .ci/run`) and 18.9 minutes of
-wall time on a machine with 8 cores, against a budget of 150 CPU-minutes. A
-CI machine with 2 cores needs about an hour of wall time for it. The
+The whole `.ci/run` on a clean clone with an empty HOME took 169.3
+CPU-minutes (user plus system, from `time bash .ci/run`) and 27.8 minutes of
+wall time on a machine with 8 cores. That is over the budget of 150
+CPU-minutes, which a CI machine with 2 cores and 120 minutes needs. The
 benches' share, summed from the CPU time of each ngspice case of the same run
 (`cpu.txt` in each run folder), is listed below. One whole-frame transient at
-a 2.4 GHz LO takes 53 to 64 s, and one at a 50 MHz LO about 9 s, because its
-step bound is 100 ps.
+a 2.4 GHz LO took about 80 s in this run. Alone on the idle machine a case
+of the same netlist took 1.0 ms of CPU a Newton iteration, against 1.4 ms
+in this run, where eight ngspice runs share the machine. One at a 50 MHz LO takes about 20 s.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 64.3        |
-| tone                                         | 3    | 24         | 20.8        |
-| band (2 LO frequencies)                      | 6    | 24         | 13.2        |
-| p1db                                         | 3    | 9          | 7.8         |
-| planted fault (band at typical)              | 2    | 8          | 4.2         |
-| frame                                        | 1    | 1          | 2.5         |
-| pytest, netlists and sequencer build         |      |            | about 1     |
+| zero (3 corners and 20 samples)              | 23   | 69         | 92.6        |
+| tone                                         | 3    | 24         | 28.4        |
+| band (2 LO frequencies, and the planted fault's 2 runs at typical) | 8 | 32 | 22.0 |
+| p1db                                         | 3    | 9          | 12.2        |
+| modes                                        | 3    | 12         | 6.4         |
+| frame                                        | 1    | 1          | 4.6         |
+| five leaf configurations (DRC, LVS, extraction, one row each) |  |  | about 1.5 |
+| pytest, netlists, layout and sequencer build |      |            | about 1.5   |
+
+The drawn core raised the cost of a transient, because Magic writes each
+finger as a device (see the failure note on the extracted core's run time).
+The relative tolerance of 2e-3 and a 2-cycle hold took the Newton iterations
+of a zero case from 66,000 to 56,500, but this run's CPU time per iteration
+was higher than the previous run's, so the total moved only from 172.2 to
+169.3 CPU-minutes.
 
 ## 4 Layout of the repository
 
