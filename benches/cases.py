@@ -90,7 +90,7 @@ BENCHES = {
 }
 
 DEFAULTS = {"arf": "0", "frf": "{flo}", "prf": "0", "aripple": "0", "pripple": "0", "bw": "4meg",
-            "nreset": "1", "nhold": "2", "nextreset": "0", "sel0": "0", "sel1": "0"}
+            "nreset": "2", "nhold": "2", "nextreset": "0", "sel0": "0", "sel1": "0"}
 
 
 class CaseError(Exception):
