@@ -130,8 +130,9 @@ review-ac: netlists
 		--out $(BLOCK_OUT).review_ac
 	@$(call block_figures,$(BLOCK_OUT).review_ac)
 
+# The filter run reads the mirror diode's gate capacitance by its schematic name.
 review-filter: netlists
-	$(BLOCK_SIM) review_filter --corner typical,slow_cold,fast_hot \
+	$(BLOCK_SIM) --schematic review_filter --corner typical,slow_cold,fast_hot \
 		--out $(BLOCK_OUT).review_filter
 	@$(call block_figures,$(BLOCK_OUT).review_filter)
 
@@ -182,8 +183,9 @@ CROSSINGS = benches/blocks/blocks.toml:gm_code \
             benches/crossings_circuit.toml:crossing
 
 # arguments of one bench
-crossing_args_review_op = $(WINDOW_CODES)
-crossing_args_review_ac = $(WINDOW_CODES)
+crossing_args_review_op     = --schematic $(WINDOW_CODES)
+crossing_args_review_filter = --schematic
+crossing_args_review_ac     = $(WINDOW_CODES)
 
 crossing_config = $(firstword $(subst :, ,$(1)))
 crossing_bench  = $(lastword $(subst :, ,$(1)))

@@ -334,3 +334,40 @@ with the windowed fold sinks at their former 10/1 um, found them out of
 saturation at slow_cold_bcs at the peak code, by 0.008 V as the window
 opens and 0.013 V at its end, while every other corner kept at least
 0.029 V. At 20/1 um they keep 0.022 V there.
+
+6 Final design
+--------------
+
+The sections above were run before the quad, the followers and the fold
+sinks took their final sizes and before the core was drawn. ``make
+crossings`` was run again on the final design (CROSSINGS_OUT=
+build/work/crossings_final, CROSSING_JOBS=3), with the whole circuit and
+``review_ac`` on the extracted core, and ``review_op`` and ``review_filter``
+on the core's schematic, because they read devices by their schematic
+names. The main figures are listed below.
+
+=================================== ======= ============== ============ ============= ============
+Figure                              typical slow_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
+=================================== ======= ============== ============ ============= ============
+output, 50 MHz LO (mV)              47.53   52.43          42.83        54.58         41.59
+output, 2.5 GHz LO (mV)             36.85   41.42          31.14        44.21         29.38
+offset without mismatch (mV)        0.099   0.091          0.104        0.118         0.082
+loads under VDD at the start (mV)   2.63    2.57           2.47         2.99          2.20
+tail margin, peak code (V)          +0.062  +0.094         +0.024       +0.029        +0.093
+pair margin, end of window (V)      +0.290  +0.482         +0.094       +0.313        +0.254
+windowed sink margin, peak (V)      +0.187  +0.208         +0.142       +0.081        +0.273
+fixed sink margin, peak (V)         +0.212  +0.231         +0.170       +0.100        +0.305
+quad margin, end of window (V)      +0.271  +0.481         +0.059       +0.276        +0.266
+quad common-mode current (uA)       50.4    49.7           50.4         43.2          55.6
+end-of-window level (V)             0.923   1.046          0.803        0.839         1.017
+pair gm, peak code (mS)             1.036   1.193          0.895        1.087         0.984
+eta at 2.5 GHz                      0.641   0.624          0.631        0.667         0.581
+follower gain                       0.866   0.876          0.856        0.868         0.864
+=================================== ======= ============== ============ ============= ============
+
+No block stops working at the crossings, and every device of the core stays
+saturated. The lowest output is 29.38 mV at fast_hot_wcs and 2.5 GHz, 18%
+over the specification's 25 mV. The thinnest margins are the tail at
+fast_hot_low and slow_cold_bcs (+0.024 and +0.029 V) and the quad at the end
+of the window at fast_hot_low (+0.059 V), where the end-of-window level of
+0.803 V keeps 0.053 V over the 0.75 V floor.

@@ -101,7 +101,7 @@ eta is under the 0.68 that the plan's gain budget assumed, most of all at
 fast_hot, where the extracted fold node costs about 0.09 against the
 schematic. The gain budget of R8 carries the measured values.
 
-**R3.** One whole-frame transient at a 2.4 GHz LO took about 80 s of CPU in
+**R3.** One whole-frame transient at a 2.4 GHz LO took about 67 s of CPU in
 the last CI run (extracted core, 56,500 Newton iterations for the zero
 bench's quiet case). The CI wall time and CPU time are in the README.
 
@@ -122,13 +122,13 @@ time). The largest differences against the halved step and reltol were
 The first circuit on its schematic, at 1e-3, gave 0.62% and 0.46%.
 
 **R7.** Every bench prints ``start_mv``, the larger distance of the two
-loads from VDD as the window opens. In the last CI run it was 2.2 to
-3.7 mV over every bench and corner but the zero bench at slow_cold, where it
-was 5.8 mV, over the 5 mV aimed at. The cases now start after one reset
-cycle instead of two, and the previous run, with two, gave at most 3.9 mV.
-The frame bench, which starts with a whole 40-cycle reset, held -37.85 mV
-at typical for the 45 degree tone case, against -38.03 mV for the same case
-in the tone bench's short start (0.5% apart).
+loads from VDD as the window opens. In the last CI run it was 2.1 to
+3.7 mV over every bench and corner, the largest in the zero bench at
+slow_cold. A run with one reset cycle at the start instead of two gave
+5.8 mV there, so the cases keep two. The frame bench, which starts with a
+whole 40-cycle reset and holds for 8 cycles, held -37.85 mV at typical for
+the 45 degree tone case, against -37.93 mV for the same case in the tone
+bench's short start and 2-cycle hold (0.2% apart).
 
 **R8.** The gain budget per corner is below. Pair gm, eta and the follower
 gain come from ``make review-ac`` (extracted core), the quad's common-mode
@@ -142,16 +142,16 @@ times 69.7 mV/mS (the plan's factor for a -20 dBm tone, 250 ns and 50 pF).
 Corner      Peak tail gm      eta,    Follower  Quad CM    CM drop    End level    Predicted  Measured
                               2.5 GHz gain      current                            output     output
 =========== ========= ======= ======= ========= ========== ========== ============ ========== ==========
-typical     154.3 uA  1.036   0.641   0.866     49.7 uA    0.249 V    0.926 V      40.1 mV    37.0 mV
-slow_cold   145.8 uA  1.090   0.661   0.868     41.5 uA    0.208 V    0.847 V      43.6 mV    40.8 mV
-fast_hot    160.8 uA  0.982   0.585   0.864     55.8 uA    0.279 V    1.016 V      34.6 mV    32.7 mV
+typical     154.3 uA  1.036   0.641   0.866     49.7 uA    0.249 V    0.926 V      40.1 mV    36.9 mV
+slow_cold   145.8 uA  1.090   0.661   0.868     41.5 uA    0.208 V    0.847 V      43.6 mV    40.7 mV
+fast_hot    160.8 uA  0.982   0.585   0.864     55.8 uA    0.279 V    1.016 V      34.6 mV    32.6 mV
 =========== ========= ======= ======= ========= ========== ========== ============ ========== ==========
 
 The peak tail of slow_cold is taken at VDD 1.05 V, the others at their
-corner's VDD, and gm is in mS. The measured output is 5 to 8% under the
+corner's VDD, and gm is in mS. The measured output is 6 to 8% under the
 prediction, about what the window's flattened top and the phase step of
-22.5 degrees leave out. The worst corner keeps 32.7 mV at 2.5 GHz with the
-core extracted, 31% over the specification's 25 mV, after the larger quad
+22.5 degrees leave out. The worst corner keeps 32.6 mV at 2.5 GHz with the
+core extracted, 30% over the specification's 25 mV, after the larger quad
 (R9) took about 3 mV of the schematic's margin and the extracted wiring
 about 4 mV more.
 
@@ -176,18 +176,21 @@ on the schematic, against the 9 mV aimed at. The same 20 seeds on the
 extracted core (fingers of 4 um in the quad) gave a sigma of 2.64 mV and a
 mean of -0.93 mV, 8.9 mV at 3 sigma. The quad sizes tried and their gain
 are in the failure note on the offset at 2.4 GHz. The offset row's own
-20-sample run is in the CI run.
+20-sample run in the last CI run (extracted core, fingers of 8 um in the
+quad) gave -7.0 to +9.5 mV at 3 sigma about the mean, within the
+specification's 12 mV.
 
 **R10.** A pulse LO cost 113 s of CPU a transient, a tanh LO and clock 65 s
 (scratch decks of the tone case at typical with the first sizing, see the
 failure note on pulse sources). With the first circuit on its schematic the
-CI run took 113.8 CPU-minutes. With the core extracted it took 172.2, and
-169.3 after the relative tolerance went to 2e-3 and the cases to a 2-cycle
-hold (last CI run on a clean clone, breakdown per bench in the README). The
-run is over its 150 CPU-minute budget. A case of the same netlist took
-1.0 ms of CPU a Newton iteration alone and 1.4 ms with eight runs side by
-side, so fewer runs at a time (signoff run -j) is the next lever; it has not
-been measured over a whole run.
+CI run took 113.8 CPU-minutes. With the core extracted it took 172.2. After
+the relative tolerance went to 2e-3 and the cases to a 2-cycle hold, the
+last CI run on a clean clone took 150.8, 0.8 over the 150 CPU-minute budget
+(breakdown per bench in the README). A run of nearly the same sources half
+an hour earlier took 169.3, so the machine's speed alone moves the total by
+about 10%, and the budget is not met with margin. A case of the same
+netlist took 1.17 ms of CPU a Newton iteration alone and 1.3 to 1.4 ms with
+four or eight runs side by side.
 
 **R11.** The coefficient table now comes from ``make table`` (typical,
 ``.ac`` at 10 kHz with ammeters on the pair's drains). gm runs from 0.470 mS
@@ -216,7 +219,8 @@ fast_hot    1.047 mS 0.442     0.431     -0.15 cyc  4.7%        23.01 dB
 The filter's lag is under a sixth of a cycle, and the window's floor sits
 3 to 6% under the ideal 0.5 at typical and fast_hot, where gm flattens at
 the top codes. Each corner's window rejects as well as the ideal one or
-better, so the 20.5 dB aimed at holds with about 2 dB to spare.
+better. The tone bench gave 22.2, 21.9 and 22.6 dB (typical, slow_cold,
+fast_hot) in the last CI run, over the 20.5 dB aimed at.
 
 3 Loops and start-up
 --------------------

@@ -72,7 +72,9 @@ passed in both, because a missing load raises the output.
 The table lists the figures (mV, error_pct in %) of ``signoff sim
 signoff/bhanu.toml modes --corner CORNER --samples 0 -j 1`` at each corner,
 on the schematic, with the quad at 6/0.13 um (2 fingers) and the windowed
-fold sinks at 20/1 um.
+fold sinks at 20/1 um. The sign-off run's figures with the final sizing and
+the core extracted are in the README's results (every sel within 0.7% of
+sel 0, smallest output 47.0 mV).
 
 ================ ========= ========= =========
 Figure           typical   slow_cold fast_hot

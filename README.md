@@ -32,12 +32,12 @@ row marked pending stands in `signoff/pending` with its reason.
 
 | Row                       | Figure                                   | Limit             | Corner                | View           | Bench  | Result                      |
 |---------------------------|------------------------------------------|-------------------|-----------------------|----------------|--------|-----------------------------|
-| function_typical          | 36.98 mV (2.5 GHz LO)                    | >= 25 mV          | typical               | extracted core | band   | met                         |
-| function                  | 32.70 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner          | extracted core | band   | met                         |
-| gain                      | 33.72 mV (fast_hot)                      | >= 25 mV          | every corner          | extracted core | tone   | met                         |
-| rejection                 | 21.17 dB (slow_cold)                     | >= 19 dB          | every corner          | extracted core | tone   | met                         |
-| supply_rejection          | 7.6e-4 mV (fast_hot)                     | <= 3 mV           | every corner          | extracted core | zero   | met                         |
-| supply_rejection_mismatch | 0.126 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples   | extracted core | zero   | met                         |
+| function_typical          | 36.85 mV (2.5 GHz LO)                    | >= 25 mV          | typical               | extracted core | band   | met                         |
+| function                  | 32.63 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner          | extracted core | band   | met                         |
+| gain                      | 33.62 mV (fast_hot)                      | >= 25 mV          | every corner          | extracted core | tone   | met                         |
+| rejection                 | 21.88 dB (slow_cold)                     | >= 19 dB          | every corner          | extracted core | tone   | met                         |
+| supply_rejection          | 7.3e-4 mV (slow_cold)                    | <= 3 mV           | every corner          | extracted core | zero   | met                         |
+| supply_rejection_mismatch | 0.140 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples   | extracted core | zero   | met                         |
 | offset                    | 9.50 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples   | extracted core | zero   | met                         |
 | power                     | 0.448 mW                                 | <= 1.5 mW         | typical               | extracted core | frame  | met                         |
 | dynamic_range             | not measured                             | >= 44 dB          | every corner          | model          | model  | pending, model not built    |
@@ -45,8 +45,8 @@ row marked pending stands in `signoff/pending` with its reason.
 | dynamic_range_1mhz        | not measured                             | >= 50 dB          | every corner          | model          | model  | stretch, model not built    |
 | compression               | -9.57 dBm (slow_cold)                    | >= -12 dBm        | every corner          | extracted core | p1db   | stretch, met                |
 | logic rows (5)            | not measured                             | see limits        | typical               | RTL, flow      | logic  | pending, not built          |
-| modes_output (own)        | 47.02 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner          | extracted core | modes  | met                         |
-| modes_agreement (own)     | +0.62% (slow_cold, 50 MHz LO)            | within 10%        | every corner          | extracted core | modes  | met                         |
+| modes_output (own)        | 46.98 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner          | extracted core | modes  | met                         |
+| modes_agreement (own)     | +0.49% (slow_cold, 50 MHz LO)            | within 10%        | every corner          | extracted core | modes  | met                         |
 
 Each drawn leaf also has its own configuration in `signoff/` (DRC with the
 kit's KLayout deck, LVS with Magic and Netgen, and one row on the leaf's
@@ -66,21 +66,19 @@ The same run gave these figures at each corner.
 
 | Figure (bench)                         | typical   | slow_cold | fast_hot  |
 |----------------------------------------|-----------|-----------|-----------|
-| On-frequency output, 50 MHz LO (band)  | 65.1 mV   | 66.1 mV   | 64.4 mV   |
-| On-frequency output, 2.5 GHz LO (band) | 37.0 mV   | 40.8 mV   | 32.7 mV   |
-| On-frequency output, 2.4 GHz LO (tone) | 38.0 mV   | 41.1 mV   | 33.7 mV   |
-| Output 10 MHz off the LO (tone)        | 3.16 mV   | 3.60 mV   | 2.70 mV   |
-| Rejection (tone)                       | 21.6 dB   | 21.2 dB   | 21.9 dB   |
+| On-frequency output, 50 MHz LO (band)  | 65.0 mV   | 66.0 mV   | 64.3 mV   |
+| On-frequency output, 2.5 GHz LO (band) | 36.9 mV   | 40.7 mV   | 32.6 mV   |
+| On-frequency output, 2.4 GHz LO (tone) | 37.9 mV   | 41.0 mV   | 33.6 mV   |
+| Output 10 MHz off the LO (tone)        | 2.93 mV   | 3.31 mV   | 2.49 mV   |
+| Rejection (tone)                       | 22.2 dB   | 21.9 dB   | 22.6 dB   |
 | Input 1 dB compression (p1db)          | above -8 dBm | -9.6 dBm | above -8 dBm |
-| Loads under VDD as the window opens    | 3.7 mV    | 5.8 mV    | 2.3 mV    |
+| Loads under VDD as the window opens    | 3.0 mV    | 3.7 mV    | 2.4 mV    |
 
 The compression search stops at -8 dBm, so "above -8 dBm" means that the gain
 had not fallen 1 dB there. The frame bench, which starts with a whole 40-cycle
 reset and holds for the frame's 8 cycles, held -37.85 mV for the tone case of
-45 degrees, where the tone bench's short start gave -38.03 mV for the same
-case (0.5% apart). The zero bench's start at slow_cold, 5.8 mV under VDD, is
-over the 5 mV aimed at for the start state since the cases start after one
-reset cycle instead of two.
+45 degrees, where the tone bench's short start and 2-cycle hold gave
+-37.93 mV for the same case (0.2% apart).
 
 ## 2 Set-up
 
@@ -124,33 +122,35 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 169.3
-CPU-minutes (user plus system, from `time bash .ci/run`) and 27.8 minutes of
-wall time on a machine with 8 cores. That is over the budget of 150
-CPU-minutes, which a CI machine with 2 cores and 120 minutes needs. The
-benches' share, summed from the CPU time of each ngspice case of the same run
-(`cpu.txt` in each run folder), is listed below. One whole-frame transient at
-a 2.4 GHz LO took about 80 s in this run. Alone on the idle machine a case
-of the same netlist took 1.0 ms of CPU a Newton iteration, against 1.4 ms
-in this run, where eight ngspice runs share the machine. One at a 50 MHz LO takes about 20 s.
+The whole `.ci/run` on a clean clone with an empty HOME took 150.8
+CPU-minutes (user plus system, from `time bash .ci/run`) and 24.3 minutes of
+wall time on a machine with 8 cores. That is 0.8 CPU-minutes over the budget
+of 150, which a CI machine with 2 cores and 120 minutes needs. The benches'
+share, summed from the CPU time of each ngspice case of the same run
+(`cpu.txt` in each run folder), is listed below. One whole-frame transient
+at a 2.4 GHz LO took about 67 s in this run, and one at a 50 MHz LO about
+20 s.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 92.6        |
-| tone                                         | 3    | 24         | 28.4        |
-| band (2 LO frequencies, and the planted fault's 2 runs at typical) | 8 | 32 | 22.0 |
-| p1db                                         | 3    | 9          | 12.2        |
-| modes                                        | 3    | 12         | 6.4         |
-| frame                                        | 1    | 1          | 4.6         |
+| zero (3 corners and 20 samples)              | 23   | 69         | 76.6        |
+| tone                                         | 3    | 24         | 26.8        |
+| band (2 LO frequencies, and the planted fault's 2 runs at typical) | 8 | 32 | 21.8 |
+| p1db                                         | 3    | 9          | 12.5        |
+| modes                                        | 3    | 12         | 6.3         |
+| frame                                        | 1    | 1          | 4.5         |
 | five leaf configurations (DRC, LVS, extraction, one row each) |  |  | about 1.5 |
-| pytest, netlists, layout and sequencer build |      |            | about 1.5   |
+| pytest, netlists, layout and sequencer build |      |            | about 1     |
 
 The drawn core raised the cost of a transient, because Magic writes each
 finger as a device (see the failure note on the extracted core's run time).
-The relative tolerance of 2e-3 and a 2-cycle hold took the Newton iterations
-of a zero case from 66,000 to 56,500, but this run's CPU time per iteration
-was higher than the previous run's, so the total moved only from 172.2 to
-169.3 CPU-minutes.
+The relative tolerance of 2e-3 and a 2-cycle hold cut the Newton iterations
+of a zero case from 66,000 to 56,500. The same sources with one
+reset cycle at the start instead of two took 169.3 CPU-minutes in a run
+half an hour earlier, and one case of the same netlist
+took 1.17 ms of CPU a Newton iteration alone and 1.3 to 1.4 ms with four or
+eight runs side by side, so the machine's own speed moves the total by
+about 10%.
 
 ## 4 Layout of the repository
 
