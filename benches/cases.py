@@ -204,6 +204,20 @@ def case_deck(name, values, header, netlist, code, convergence):
 # Runs
 # ------------------------------------------------------------------
 
+def failure(folder, name, exit_code):
+    """Why the ngspice run of case name failed, from its exit code, log and data file, or None."""
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    problems = re.findall(r"(?im)^(?:error.*|.*mismatched xspice.*|.*simulation interrupted.*|.*timestep too small.*"
+                          r"|.*no such vector.*|.*doAnalyses: .*)$", text)
+    if problems:
+        return problems[0].strip()
+    if exit_code != 0:
+        return f"exit code {exit_code}"
+    if not (folder / f"{name}.dat").is_file():
+        return f"no {name}.dat"
+    return None
+
+
 def run_case(folder, name, values, header, netlist, code, convergence):
     (folder / f"{name}.sp").write_text(case_deck(name, values, header, netlist, code, convergence))
     log = folder / f"{name}.log"
@@ -217,12 +231,9 @@ def run_case(folder, name, values, header, netlist, code, convergence):
     with open(folder / "cpu.txt", "a") as stream:
         stream.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
 
-    text = log.read_text(errors="replace")
-    problems = re.findall(r"(?im)^(?:error.*|.*mismatched xspice.*|.*simulation interrupted.*|.*timestep too small.*"
-                          r"|.*no such vector.*|.*doAnalyses: .*)$", text)
-    if exit_code != 0 or problems or not (folder / f"{name}.dat").is_file():
-        reason = problems[0] if problems else f"exit code {exit_code}"
-        raise CaseError(f"case {name} failed: {reason.strip()}; see {log}")
+    reason = failure(folder, name, exit_code)
+    if reason:
+        raise CaseError(f"case {name} failed: {reason}; see {log}")
 
 
 def run_cases(pool, cases, context):

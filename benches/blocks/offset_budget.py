@@ -28,7 +28,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches import measure  # noqa: E402
+from benches import cases, measure  # noqa: E402
 
 DEVICE = re.compile(r"^(X\S+\s.*\s)(sg13_lv_[np]mos|rppd|rhigh|rsil|cap_cmim)(\s.*)$")
 
@@ -132,9 +132,9 @@ def run(base, folder, seed, cells_text, case="quiet"):
     with open(folder / f"{case}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{case}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=startup(base)).returncode
-    text = (folder / f"{case}.log").read_text(errors="replace")
-    if status or re.search(r"(?im)^error|timestep too small", text) or not (folder / f"{case}.dat").is_file():
-        raise BudgetError(f"run failed; see {folder / case}.log")
+    reason = cases.failure(folder, case, status)
+    if reason:
+        raise BudgetError(f"run failed: {reason}; see {folder / case}.log")
     return (1e3 * measure.held(str(folder), f"{case}.dat", "vload"),
             1e3 * measure.held(str(folder), f"{case}.dat", "vif"))
 
