@@ -184,11 +184,11 @@ specification's 12 mV.
 (scratch decks of the tone case at typical with the first sizing, see the
 failure note on pulse sources). With the first circuit on its schematic the
 CI run took 113.8 CPU-minutes. With the core extracted it took 172.2. After
-the relative tolerance went to 2e-3 and the cases to a 2-cycle hold, the
-last CI run on a clean clone took 150.8, 0.8 over the 150 CPU-minute budget
-(breakdown per bench in the README). A run of nearly the same sources half
-an hour earlier took 169.3, so the machine's speed alone moves the total by
-about 10%, and the budget is not met with margin. A case of the same
+the relative tolerance went to 2e-3 and the cases to a 2-cycle hold, two
+CI runs on a clean clone took 150.8 and 156.3 (the last, breakdown per bench
+in the README), over the 150 CPU-minute budget, which stands in the pending
+list. A run of nearly the same sources half an hour before them took 169.3,
+so the machine's speed alone moves the total by about 10%. A case of the same
 netlist took 1.17 ms of CPU a Newton iteration alone and 1.3 to 1.4 ms with
 four or eight runs side by side.
 

@@ -122,35 +122,35 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 150.8
-CPU-minutes (user plus system, from `time bash .ci/run`) and 24.3 minutes of
-wall time on a machine with 8 cores. That is 0.8 CPU-minutes over the budget
-of 150, which a CI machine with 2 cores and 120 minutes needs. The benches'
-share, summed from the CPU time of each ngspice case of the same run
-(`cpu.txt` in each run folder), is listed below. One whole-frame transient
-at a 2.4 GHz LO took about 67 s in this run, and one at a 50 MHz LO about
-20 s.
+The whole `.ci/run` on a clean clone with an empty HOME took 156.3
+CPU-minutes (user plus system, from `time bash .ci/run`) and 25.3 minutes of
+wall time on a machine with 8 cores. That is 6.3 CPU-minutes over the budget
+of 150, which a CI machine with 2 cores and 120 minutes needs, and it stands
+in `signoff/pending`. The benches' share, summed from the CPU time of each
+ngspice case of the same run (`cpu.txt` in each run folder), is listed
+below. One whole-frame transient at a 2.4 GHz LO took about 73 s in this
+run, and one at a 50 MHz LO about 20 s.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 76.6        |
-| tone                                         | 3    | 24         | 26.8        |
-| band (2 LO frequencies, and the planted fault's 2 runs at typical) | 8 | 32 | 21.8 |
-| p1db                                         | 3    | 9          | 12.5        |
-| modes                                        | 3    | 12         | 6.3         |
-| frame                                        | 1    | 1          | 4.5         |
+| zero (3 corners and 20 samples)              | 23   | 69         | 84.5        |
+| tone                                         | 3    | 24         | 27.1        |
+| band (2 LO frequencies, and the planted fault's 2 runs at typical) | 8 | 32 | 21.1 |
+| p1db                                         | 3    | 9          | 11.0        |
+| modes                                        | 3    | 12         | 5.8         |
+| frame                                        | 1    | 1          | 4.0         |
 | five leaf configurations (DRC, LVS, extraction, one row each) |  |  | about 1.5 |
 | pytest, netlists, layout and sequencer build |      |            | about 1     |
 
 The drawn core raised the cost of a transient, because Magic writes each
 finger as a device (see the failure note on the extracted core's run time).
 The relative tolerance of 2e-3 and a 2-cycle hold cut the Newton iterations
-of a zero case from 66,000 to 56,500. The same sources with one
-reset cycle at the start instead of two took 169.3 CPU-minutes in a run
-half an hour earlier, and one case of the same netlist
-took 1.17 ms of CPU a Newton iteration alone and 1.3 to 1.4 ms with four or
-eight runs side by side, so the machine's own speed moves the total by
-about 10%.
+of a zero case from 66,000 to 56,500. Three runs of nearly the same sources
+on this machine took 169.3, 150.8 and 156.3 CPU-minutes, the first with one
+reset cycle at the start instead of two, so the machine's own speed moves
+the total by about 10%. One case of the same netlist took 1.17 ms of CPU a
+Newton iteration alone and 1.3 to 1.4 ms with four or eight runs side by
+side.
 
 ## 4 Layout of the repository
 
