@@ -23,6 +23,7 @@ MODES_PHASE    = "045"
 CROSSING_PHASE = "045"
 BANDWIDTH      = 4e6
 RELTOL         = 2e-3
+TRTOL          = 7
 DAC_LINES      = 31
 TABLE          = ROOT / "logic" / "bhanu_coefficients.svh"
 
@@ -172,8 +173,13 @@ def deck(name, values, header, netlist, start, convergence):
 .param tmax = {{{scale:g}*max(20p, min(100p, 0.02/flo))}}
 {start}
 .include stimulus.spice
+* A deck with XSPICE devices (the sequencer's bridges) has its truncation
+* tolerance cut from 7 to 1 by ngspice unless xtrtol is set. At 1, every LO
+* edge rejects a step or two; 7 is ngspice's own default, and the
+* convergence run bounds the error that it allows.
 .control
 set num_threads=1
+set xtrtol={TRTOL}
 set wr_singlescale
 set wr_vecnames
 save if_p if_n xdut.out_p xdut.out_n rst_n clk VDD vdd#branch

@@ -346,6 +346,11 @@ build/work/crossings_final, CROSSING_JOBS=3), with the whole circuit and
 on the core's schematic, because they read devices by their schematic
 names. The main figures are listed below.
 
+These runs were made while ngspice still held the truncation tolerance at 1
+in the case decks (before they set ``xtrtol``; see the failure note on the
+extracted core's run time). The tone and band benches at typical moved by
+0.3% with that change.
+
 =================================== ======= ============== ============ ============= ============
 Figure                              typical slow_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
 =================================== ======= ============== ============ ============= ============

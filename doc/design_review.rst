@@ -36,7 +36,8 @@ R5   eight 50 pF loads take 270,000 um2 of MIM,   margin         the datasheet s
      (rule MIM.gR)
 R6   gear with a 50 ps step read the held output  every figure   trap, reltol 2e-3, 20 ps maximum step (a     ``make convergence``: tone and band benches
      12% low (22.18 against 25.1 mV, band bench,  about 12% low  fiftieth of the LO period below 1 GHz, at    at typical against the same with step and
-     typical, 2.5 GHz)                                           most 100 ps)                                 reltol halved, within 1%
+     typical, 2.5 GHz)                                           most 100 ps); trtol 7 kept in a deck with    reltol halved, within 1%
+                                                                 XSPICE devices (``xtrtol``)
 R7   the operating point leaves the reset         gain and       the case deck holds the driver outputs in    ``start_mv`` printed by every bench, and
      switches off, so a 5-cycle reset lifted the  offset at      their reset state and the loads at VDD at    the held output of the frame bench (full
      loads only to 0.84 V at slow_cold            slow_cold      the operating point; the frame bench runs a  40-cycle reset) against the tone bench's
@@ -115,11 +116,17 @@ the kit's recommended 174,800 um2 (rule MIM.gR). The 48 load devices hold
 270,000 um2 of it.
 
 **R6.** ``make convergence`` at typical, on the extracted core with the
-relative tolerance at 2e-3 (see the failure note on the extracted core's run
-time). The largest differences against the halved step and reltol were
-0.44% (tone bench, on-frequency output 37.93 mV against 38.09 mV) and 0.50%
-(band bench, 36.85 mV against 37.04 mV at 2.5 GHz, and 0.02% at 50 MHz).
-The first circuit on its schematic, at 1e-3, gave 0.62% and 0.46%.
+relative tolerance at 2e-3 and the truncation tolerance at 7 (see the
+failure note on the extracted core's run time). The largest differences
+against the halved step and reltol were 0.72% (tone bench, on-frequency
+output 37.82 mV against 38.09 mV) and 0.81% (band bench, 36.73 mV against
+37.03 mV at 2.5 GHz, and 0.02% at 50 MHz). The same band comparison at
+fast_hot gave 0.78% (32.56 against 32.81 mV). With the truncation tolerance
+at 1, which ngspice sets by itself in a deck with XSPICE devices, tone and
+band gave 0.44% and 0.50%; the first circuit on its schematic, at reltol
+1e-3, gave 0.62% and 0.46%. A 5 ps step (reltol 5e-4) puts the band bench's
+45 degree case 1.1% over the 20 ps figure, so the benches read the output
+about 1% low.
 
 **R7.** Every bench prints ``start_mv``, the larger distance of the two
 loads from VDD as the window opens. In the last CI run it was 2.1 to

@@ -41,3 +41,32 @@ fast_hot and 2.5 GHz (extracted) that cut the Newton iterations from 95,800
 to 64,900, and the held output moved from 32.93 to 33.00 mV. The run with
 step and reltol halved (10 ps, 1e-3) gave 33.17 mV, 0.51% away, where the
 previous setting was 0.75% from its own halved run.
+
+4 Second failure: the truncation tolerance
+------------------------------------------
+
+After the fix above the CI run still took 150.8 to 169.3 CPU-minutes. In
+``rusage all`` of the zero bench's quiet case (typical, extracted) 2,562 of
+17,783 time points were rejected, about two at every LO edge. Changing
+``trtol`` in the deck's options changed nothing, because ngspice lowers
+``trtol`` to 1 in any deck that holds XSPICE devices (here the sequencer's
+bridges and co-simulation) unless the control variable ``xtrtol`` is set.
+At 1, the truncation error of each 40 ps LO edge asks for a 12 to 18 ps
+step, which the 20 ps step bound had already overrun.
+
+The case deck now sets ``xtrtol`` to 7, ngspice's own default for a deck
+with no XSPICE devices. The same quiet case then took 13,996 time points
+with one rejection and 46,425 Newton iterations against 58,203, and 52 s of
+CPU against 67 s; its held output moved from 0.0991 to 0.0994 mV. On the
+zero bench's sample 19 (offset 5.66 mV, the largest of the 20) the offset
+moved from 5.6562 to 5.6537 mV, with 5.6448 mV at step and reltol halved.
+
+The error that the looser tolerance allows is bounded by ``make
+convergence``: 0.72% on the tone bench and 0.81% on the band bench at
+2.5 GHz (typical), where the tolerance of 1 gave 0.44% and 0.50%. The same
+comparison at fast_hot gave 0.78%. On the band bench's 45 degree case at
+typical and 2.5 GHz the held output was -36.73 mV at 20 ps, -37.03 mV at
+10 ps and -37.10 mV at 5 ps (reltol 2e-3, 1e-3 and 5e-4), and -36.73 mV at
+20 ps with reltol 1e-3, so the error is the step's, and the 20 ps figure
+reads about 1.1% under the 5 ps one. A tolerance of 1 at 20 ps gave
+-36.85 mV.

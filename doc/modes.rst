@@ -69,6 +69,11 @@ passed in both, because a missing load raises the output.
 3 Results at 50 MHz
 -------------------
 
+These runs were made while ngspice still held the truncation tolerance at 1
+in the case decks (before they set ``xtrtol``; see the failure note on the
+extracted core's run time). The tone and band benches at typical moved by
+0.3% with that change.
+
 The table lists the figures (mV, error_pct in %) of ``signoff sim
 signoff/bhanu.toml modes --corner CORNER --samples 0 -j 1`` at each corner,
 on the schematic, with the quad at 6/0.13 um (2 fingers) and the windowed

@@ -131,3 +131,12 @@ def test_crossing_cases_set_their_own_lo():
     assert changes["on_2500mhz"]["prf"] == "45"
     assert float(changes["quiet"]["flo"]) == 2.4e9
     assert "arf" not in changes["quiet"]
+
+
+@pytest.mark.parametrize("convergence, step, reltol", [(False, "1", "0.002"), (True, "0.5", "0.001")])
+def test_deck_keeps_the_truncation_tolerance(convergence, step, reltol):
+    """ngspice cuts trtol to 1 in a deck with XSPICE devices unless xtrtol is set."""
+    text = cases.case_deck("on_045", dict(cases.DEFAULTS), "header.spice", "cells.spice", 2, convergence)
+    assert "\nset xtrtol=7\n" in text
+    assert f"reltol={reltol}\n" in text
+    assert f".param tmax = {{{step}*max(20p" in text
