@@ -55,6 +55,11 @@ bench: all
 # a row is not measured, so the comparison judges the figures instead.
 CONVERGENCE_BENCHES ?= tone band
 
+# The sampled zero bench runs at typical over its rows' 20 samples, each run
+# with its cases one at a time, and is compared on the statistics that its
+# rows judge (the offset's 3 sigma limits, the largest ripple figure).
+CONVERGENCE_SAMPLED ?= zero
+
 convergence: all
 	@mkdir -p build/convergence
 	@for bench in $(CONVERGENCE_BENCHES); do \
@@ -66,6 +71,16 @@ convergence: all
 			signoff sim signoff/bhanu.toml $$bench --corner typical --samples 0; \
 		cp -r $$runs build/convergence/$$bench.halved && \
 		$(PYTHON) -m benches.convergence build/convergence/$$bench.normal \
+			build/convergence/$$bench.halved || exit 1; \
+	done
+	@for bench in $(CONVERGENCE_SAMPLED); do \
+		runs=build/signoff/bhanu.sim.$$bench/spec/$$bench; \
+		rm -rf build/convergence/$$bench.normal build/convergence/$$bench.halved; \
+		signoff sim signoff/bhanu.toml $$bench --corner typical; \
+		cp -r $$runs build/convergence/$$bench.normal && \
+		BHANU_CONVERGENCE=1 signoff sim signoff/bhanu.toml $$bench --corner typical; \
+		cp -r $$runs build/convergence/$$bench.halved && \
+		$(PYTHON) -m benches.convergence --samples build/convergence/$$bench.normal \
 			build/convergence/$$bench.halved || exit 1; \
 	done
 

@@ -77,7 +77,9 @@ AT_TONE_LO = {"flo": f"{TONE_LO:g}"}
 BENCHES = {
     "band":  ({}, phase_cases("on", 0)),
     "tone":  (AT_TONE_LO, phase_cases("on", 0) + phase_cases("off", OFF_OFFSET)),
-    "zero":  (AT_TONE_LO, [("quiet", {}),
+    # No RF tone: the offset and ripple figures hold within 1% at a step
+    # bound 1.5 times that of the tone cases (its own convergence run).
+    "zero":  (AT_TONE_LO | {"kstep": "1.5"}, [("quiet", {}),
                            ("ripple_000", {"aripple": f"{RIPPLE:g}", "pripple": "0"}),
                            ("ripple_090", {"aripple": f"{RIPPLE:g}", "pripple": "90"})]),
     # A whole 40-cycle reset first, and the next reset after the hold,
@@ -91,7 +93,7 @@ BENCHES = {
 }
 
 DEFAULTS = {"arf": "0", "frf": "{flo}", "prf": "0", "aripple": "0", "pripple": "0", "bw": "4meg",
-            "nreset": "2", "nhold": "2", "nextreset": "0", "sel0": "0", "sel1": "0"}
+            "nreset": "2", "nhold": "2", "nextreset": "0", "sel0": "0", "sel1": "0", "kstep": "1"}
 
 
 class CaseError(Exception):
@@ -169,8 +171,9 @@ def deck(name, values, header, netlist, start, convergence):
 .option method=trap reltol={reltol:g}
 {params}
 * The step bound is 20 ps up to a 1 GHz LO, then a fiftieth of the LO
-* period, at most 100 ps.
-.param tmax = {{{scale:g}*max(20p, min(100p, 0.02/flo))}}
+* period, at most 100 ps, times kstep for a bench that its convergence run
+* allows a wider bound.
+.param tmax = {{{scale:g}*kstep*max(20p, min(100p, 0.02/flo))}}
 {start}
 .include stimulus.spice
 * A deck with XSPICE devices (the sequencer's bridges) has its truncation

@@ -7,8 +7,15 @@ import os
 import re
 import sys
 
+import numpy as np
+
 TOLERANCE_PCT = 1.0
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SAMPLE_RUN = re.compile(r"_sample_\d+$")
+
+# What a sampled bench's rows judge of each figure over the samples: the
+# 3 sigma limits about the mean, or the value of largest magnitude.
+STATISTICS = {"offset_mv": "3sigma", "psr_mv": "largest", "start_mv": "largest"}
 
 
 class ConvergenceError(Exception):
@@ -48,6 +55,34 @@ def read_figures(folder):
     return figures
 
 
+def sample_figures(figures):
+    """Statistics of the sample runs, keyed like figures, as the rows judge them.
+
+    A single sample's offset or ripple figure can be microvolts, where a
+    relative difference says nothing, so a sampled bench is compared on
+    these statistics.
+    """
+    runs = sorted({run for run, _ in figures if SAMPLE_RUN.search(run)})
+    if len(runs) < 2:
+        raise ConvergenceError(f"{len(runs)} sample runs; statistics need at least two")
+    names = sorted({name for run, name in figures if run in runs})
+    statistics = {}
+    for name in names:
+        if name not in STATISTICS:
+            raise ConvergenceError(f"{name}: no statistic is known for this figure")
+        missing = [run for run in runs if (run, name) not in figures]
+        if missing:
+            raise ConvergenceError(f"{name} is missing from {', '.join(missing)}")
+        values = np.array([figures[(run, name)] for run in runs])
+        if STATISTICS[name] == "3sigma":
+            mean, sigma = values.mean(), values.std(ddof=1)
+            statistics[("samples", f"{name}-3sigma")] = mean - 3 * sigma
+            statistics[("samples", f"{name}+3sigma")] = mean + 3 * sigma
+        else:
+            statistics[("samples", f"{name}-largest")] = values[np.argmax(np.abs(values))]
+    return statistics
+
+
 def compare(normal, halved):
     if set(normal) != set(halved):
         raise ConvergenceError(f"the runs hold different figures: {sorted(set(normal) ^ set(halved))}")
@@ -61,19 +96,25 @@ def compare(normal, halved):
 
 
 def main(arguments):
+    sampled = arguments[:1] == ["--samples"]
+    if sampled:
+        arguments = arguments[1:]
     if len(arguments) != 2:
-        print("usage: python3 -m benches.convergence NORMAL_FOLDER HALVED_FOLDER", file=sys.stderr)
+        print("usage: python3 -m benches.convergence [--samples] NORMAL_FOLDER HALVED_FOLDER", file=sys.stderr)
         return 2
     try:
-        results = compare(read_figures(arguments[0]), read_figures(arguments[1]))
+        normal, halved = read_figures(arguments[0]), read_figures(arguments[1])
+        if sampled:
+            normal, halved = sample_figures(normal), sample_figures(halved)
+        results = compare(normal, halved)
     except ConvergenceError as error:
         print(f"convergence: {error}", file=sys.stderr)
         return 1
 
     worst = 0.0
-    print(f"{'run':<28} {'figure':<14} {'normal':>10} {'halved':>10} {'diff %':>8}")
+    print(f"{'run':<28} {'figure':<18} {'normal':>10} {'halved':>10} {'diff %':>8}")
     for (run, name), normal, halved, difference in results:
-        print(f"{run:<28} {name:<14} {normal:>10.4f} {halved:>10.4f} {difference:>8.3f}")
+        print(f"{run:<28} {name:<18} {normal:>10.4f} {halved:>10.4f} {difference:>8.3f}")
         worst = max(worst, abs(difference))
     verdict = "within" if worst <= TOLERANCE_PCT else "outside"
     print(f"largest difference {worst:.3f}%, {verdict} {TOLERANCE_PCT:g}%")

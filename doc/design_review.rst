@@ -36,8 +36,10 @@ R5   eight 50 pF loads take 270,000 um2 of MIM,   margin         the datasheet s
      (rule MIM.gR)
 R6   gear with a 50 ps step read the held output  every figure   trap, reltol 2e-3, 20 ps maximum step (a     ``make convergence``: tone and band benches
      12% low (22.18 against 25.1 mV, band bench,  about 12% low  fiftieth of the LO period below 1 GHz, at    at typical against the same with step and
-     typical, 2.5 GHz)                                           most 100 ps); trtol 7 kept in a deck with    reltol halved, within 1%
-                                                                 XSPICE devices (``xtrtol``)
+     typical, 2.5 GHz)                                           most 100 ps); 1.5 times that bound in the    reltol halved, within 1%; the zero bench
+                                                                 zero bench, which has no RF tone; trtol 7    over its 20 samples, on its rows'
+                                                                 kept in a deck with XSPICE devices           statistics
+                                                                 (``xtrtol``)
 R7   the operating point leaves the reset         gain and       the case deck holds the driver outputs in    ``start_mv`` printed by every bench, and
      switches off, so a 5-cycle reset lifted the  offset at      their reset state and the loads at VDD at    the held output of the frame bench (full
      loads only to 0.84 V at slow_cold            slow_cold      the operating point; the frame bench runs a  40-cycle reset) against the tone bench's
@@ -128,6 +130,13 @@ band gave 0.44% and 0.50%; the first circuit on its schematic, at reltol
 45 degree case 1.1% over the 20 ps figure, so the benches read the output
 about 1% low.
 
+The zero bench runs at 1.5 times the bound (30 ps at its 2.4 GHz LO), and
+``make convergence`` runs it over the 20 samples of its rows at typical,
+normal and halved, comparing the statistics that the rows judge: the
+offset's 3 sigma limits moved by 0.58% and 0.48%, the largest ripple figure
+by 0.00% and the largest start distance by 0.23%. A 40 ps bound moved the
+largest offset sample by 1.5% and was not taken.
+
 **R7.** Every bench prints ``start_mv``, the larger distance of the two
 loads from VDD as the window opens. In the last CI run it was 2.1 to
 3.7 mV over every bench and corner, the largest in the zero bench at
@@ -177,6 +186,9 @@ buffer alone                    0.85 mV                0.90 mV
 every block but quad and buffer 0.02 mV                not run
 every block                     not run                2.42 mV, mean -0.12 mV
 =============================== ====================== ======================
+
+These runs used the zero bench's deck before it took the 30 ps step bound
+and the truncation tolerance of 7 (R6).
 
 The whole-circuit sigma of 2.42 mV gives 7.4 mV at 3 sigma about the mean
 on the schematic, against the 9 mV aimed at. The same 20 seeds on the

@@ -70,3 +70,25 @@ typical and 2.5 GHz the held output was -36.73 mV at 20 ps, -37.03 mV at
 20 ps with reltol 1e-3, so the error is the step's, and the 20 ps figure
 reads about 1.1% under the 5 ps one. A tolerance of 1 at 20 ps gave
 -36.85 mV.
+
+5 Third attempt: the zero bench's step bound
+--------------------------------------------
+
+With the tolerance of 7 the CI run on a clean clone took 150.4 CPU-minutes,
+the Newton iterations of a zero case having fallen by a fifth while the
+same deck ran 20 to 40% slower on this machine than in the morning (11.1 s
+then, 12.1 to 17.6 s in three runs one after another later). The zero
+bench's 69 transients were 79.1 of those minutes.
+
+The zero bench has no RF tone, and its figures are the offset and the
+ripple's effect. It now runs at 1.5 times the tone cases' step bound,
+30 ps at its 2.4 GHz LO. On sample 19 (the largest offset of the 20) the
+quiet case held 5.5693, 5.6244, 5.6537, 5.6497 and 5.6448 mV at 40, 30,
+20, 15 and 10 ps, so 40 ps (1.5% from 20 ps) was not taken. ``make
+convergence`` runs the bench over its rows' 20 samples at typical, at 30 ps
+and reltol 2e-3 and again at 15 ps and 1e-3, and compares the statistics
+that the rows judge. The 3 sigma limits of the offset were -6.947 and
+9.445 mV against -6.987 and 9.490 mV (0.58% and 0.48%), the largest ripple
+figure 0.1397 mV in both, and the largest start distance 3.054 against
+3.047 mV. A zero case took 33,100 Newton iterations and 44 s of CPU on
+average, against 46,450 at 20 ps.

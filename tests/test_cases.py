@@ -139,4 +139,10 @@ def test_deck_keeps_the_truncation_tolerance(convergence, step, reltol):
     text = cases.case_deck("on_045", dict(cases.DEFAULTS), "header.spice", "cells.spice", 2, convergence)
     assert "\nset xtrtol=7\n" in text
     assert f"reltol={reltol}\n" in text
-    assert f".param tmax = {{{step}*max(20p" in text
+    assert f".param tmax = {{{step}*kstep*max(20p" in text
+
+
+def test_only_the_zero_bench_widens_its_step_bound():
+    bounds = {bench: (cases.DEFAULTS | overrides)["kstep"] for bench, (overrides, _) in cases.BENCHES.items()}
+    assert bounds.pop("zero") == "1.5"
+    assert set(bounds.values()) == {"1"}

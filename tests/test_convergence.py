@@ -57,3 +57,54 @@ def test_garbled_log_fails(tmp_path, text):
 def test_folder_without_runs_fails(tmp_path):
     with pytest.raises(ConvergenceError):
         convergence.read_figures(str(tmp_path))
+
+
+def sample_runs(offsets, psrs):
+    runs = {"typical": {"offset_mv": 0.1, "psr_mv": 0.001}}
+    for index, (offset, psr) in enumerate(zip(offsets, psrs), start=1):
+        runs[f"typical_sample_{index}"] = {"offset_mv": offset, "psr_mv": psr}
+    return runs
+
+
+def test_sample_statistics_known_answer(tmp_path):
+    # mean 2, sample sigma 2 (ddof 1): limits -4 and +8; the nominal run is left out
+    folder = write_runs(tmp_path, sample_runs([0.0, 4.0, 0.0, 4.0, 2.0, 2.0], [0.1] * 6))
+    values = {key[1]: value for key, value in convergence.sample_figures(convergence.read_figures(folder)).items()}
+    sigma = (16 / 5) ** 0.5
+    assert values["offset_mv-3sigma"] == pytest.approx(2 - 3 * sigma, rel=1e-12)
+    assert values["offset_mv+3sigma"] == pytest.approx(2 + 3 * sigma, rel=1e-12)
+    assert values["psr_mv-largest"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("psrs", [[-0.3, 0.2], [0.2, -0.3]])
+def test_sample_largest_magnitude_both_orders(tmp_path, psrs):
+    folder = write_runs(tmp_path, sample_runs([1.0, 2.0], psrs))
+    values = {key[1]: value for key, value in convergence.sample_figures(convergence.read_figures(folder)).items()}
+    assert values["psr_mv-largest"] == -0.3
+
+
+def test_sampled_verdict(tmp_path, capsys):
+    normal = write_runs(tmp_path / "normal", sample_runs([0.0, 4.0, 1.0], [0.10, 0.20, 0.05]))
+    halved = write_runs(tmp_path / "halved", sample_runs([0.0, 4.0, 1.0], [0.10, 0.21, 0.05]))
+    assert convergence.main(["--samples", normal, halved]) == 1
+    assert "psr_mv-largest" in capsys.readouterr().out
+
+
+def test_sample_statistics_need_samples(tmp_path):
+    folder = write_runs(tmp_path, {"typical": {"offset_mv": 0.1}, "typical_sample_1": {"offset_mv": 2.0}})
+    with pytest.raises(ConvergenceError):
+        convergence.sample_figures(convergence.read_figures(folder))
+
+
+def test_sample_figure_missing_from_a_sample_fails(tmp_path):
+    runs = sample_runs([1.0, 2.0, 3.0], [0.1, 0.2, 0.3])
+    del runs["typical_sample_2"]["psr_mv"]
+    folder = write_runs(tmp_path, runs)
+    with pytest.raises(ConvergenceError):
+        convergence.sample_figures(convergence.read_figures(folder))
+
+
+def test_sample_figure_without_statistic_fails(tmp_path):
+    folder = write_runs(tmp_path, {f"typical_sample_{index}": {"on_mv": 30.0 + index} for index in (1, 2)})
+    with pytest.raises(ConvergenceError):
+        convergence.sample_figures(convergence.read_figures(folder))

@@ -107,7 +107,7 @@ in the design review.
 
 | Target             | Runs                                                                 |
 |--------------------|----------------------------------------------------------------------|
-| `make convergence` | tone and band benches at typical, again with step and reltol halved  |
+| `make convergence` | tone and band benches at typical, and the zero bench over its 20 samples, again with step and reltol halved |
 | `make table`       | gm against tail code at typical, then the coefficient table          |
 | `make review-op`   | operating points of the core at the window's edge and peak codes     |
 | `make review-ac`   | share of the pair's RF current reaching the quad, follower gain      |
