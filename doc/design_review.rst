@@ -54,7 +54,9 @@ R9   20 samples at 2.4 GHz give about 16 mV at    breaks         quad 32/0.3 um 
 R10  about 190 CPU-minutes of transients per CI   CI on a        LO and clock with tanh edges and no          CPU time of the whole CI run, recorded in
      run, where a CI machine can have 2 cores     2-core         breakpoints; no zero-input case in the band  the README with a line per bench
      and 120 minutes                              machine        and tone benches; a short start; the step
-                                                                 bound relaxed at a 50 MHz LO
+                                                                 bound relaxed at a 50 MHz LO; reltol 2e-3;
+                                                                 trtol 7 and a 30 ps bound in the zero bench
+                                                                 (R6)
 R11  rejection 19.94 dB at slow_cold against      rejection      coefficient table from the typical block     tone bench at every corner; ``make
      19 dB with a synthetic table                 margin         run of gm against code; DAC base resized so  review-window``: gm over one window at
                                                                  no entry clips; filter corner 5.6 to 6.5     each corner against the ideal window
@@ -104,9 +106,11 @@ eta is under the 0.68 that the plan's gain budget assumed, most of all at
 fast_hot, where the extracted fold node costs about 0.09 against the
 schematic. The gain budget of R8 carries the measured values.
 
-**R3.** One whole-frame transient at a 2.4 GHz LO took about 67 s of CPU in
-the last CI run (extracted core, 56,500 Newton iterations for the zero
-bench's quiet case). The CI wall time and CPU time are in the README.
+**R3.** One whole-frame transient at a 2.4 GHz LO took about 66 s of CPU in
+the last CI run at the tone cases' 20 ps bound, and a zero case about 45 s
+at its 30 ps bound (extracted core, 33,100 Newton iterations for the zero
+bench's quiet case at typical). The CI wall time and CPU time are in the
+README.
 
 **R4.** The supply figure's tests in ``tests/test_measure.py`` give 0.3 mV
 for a 0.3 mV step at 0 degrees and none at 90, and 0.5 mV for 0.3 and
@@ -142,8 +146,8 @@ loads from VDD as the window opens. In the last CI run it was 2.1 to
 3.7 mV over every bench and corner, the largest in the zero bench at
 slow_cold. A run with one reset cycle at the start instead of two gave
 5.8 mV there, so the cases keep two. The frame bench, which starts with a
-whole 40-cycle reset and holds for 8 cycles, held -37.85 mV at typical for
-the 45 degree tone case, against -37.93 mV for the same case in the tone
+whole 40-cycle reset and holds for 8 cycles, held -37.73 mV at typical for
+the 45 degree tone case, against -37.82 mV for the same case in the tone
 bench's short start and 2-cycle hold (0.2% apart).
 
 **R8.** The gain budget per corner is below. Pair gm, eta and the follower
@@ -158,13 +162,13 @@ times 69.7 mV/mS (the plan's factor for a -20 dBm tone, 250 ns and 50 pF).
 Corner      Peak tail gm      eta,    Follower  Quad CM    CM drop    End level    Predicted  Measured
                               2.5 GHz gain      current                            output     output
 =========== ========= ======= ======= ========= ========== ========== ============ ========== ==========
-typical     154.3 uA  1.036   0.641   0.866     49.7 uA    0.249 V    0.926 V      40.1 mV    36.9 mV
+typical     154.3 uA  1.036   0.641   0.866     49.7 uA    0.249 V    0.926 V      40.1 mV    36.7 mV
 slow_cold   145.8 uA  1.090   0.661   0.868     41.5 uA    0.208 V    0.847 V      43.6 mV    40.7 mV
 fast_hot    160.8 uA  0.982   0.585   0.864     55.8 uA    0.279 V    1.016 V      34.6 mV    32.6 mV
 =========== ========= ======= ======= ========= ========== ========== ============ ========== ==========
 
 The peak tail of slow_cold is taken at VDD 1.05 V, the others at their
-corner's VDD, and gm is in mS. The measured output is 6 to 8% under the
+corner's VDD, and gm is in mS. The measured output is 6 to 9% under the
 prediction, about what the window's flattened top and the phase step of
 22.5 degrees leave out. The worst corner keeps 32.6 mV at 2.5 GHz with the
 core extracted, 30% over the specification's 25 mV, after the larger quad
@@ -196,20 +200,24 @@ extracted core (fingers of 4 um in the quad) gave a sigma of 2.64 mV and a
 mean of -0.93 mV, 8.9 mV at 3 sigma. The quad sizes tried and their gain
 are in the failure note on the offset at 2.4 GHz. The offset row's own
 20-sample run in the last CI run (extracted core, fingers of 8 um in the
-quad) gave -7.0 to +9.5 mV at 3 sigma about the mean, within the
-specification's 12 mV.
+quad, 30 ps step bound) gave -6.9 to +9.4 mV at 3 sigma about the mean,
+within the specification's 12 mV.
 
 **R10.** A pulse LO cost 113 s of CPU a transient, a tanh LO and clock 65 s
 (scratch decks of the tone case at typical with the first sizing, see the
 failure note on pulse sources). With the first circuit on its schematic the
 CI run took 113.8 CPU-minutes. With the core extracted it took 172.2. After
-the relative tolerance went to 2e-3 and the cases to a 2-cycle hold, two
-CI runs on a clean clone took 150.8 and 156.3 (the last, breakdown per bench
-in the README), over the 150 CPU-minute budget, which stands in the pending
-list. A run of nearly the same sources half an hour before them took 169.3,
-so the machine's speed alone moves the total by about 10%. A case of the same
-netlist took 1.17 ms of CPU a Newton iteration alone and 1.3 to 1.4 ms with
-four or eight runs side by side.
+the relative tolerance went to 2e-3 and the cases to a 2-cycle hold, CI runs
+on a clean clone took 169.3, 150.8 and 156.3. The case decks then set
+ngspice's truncation tolerance back to 7 (R6), which cut a zero case's
+Newton iterations from 58,200 to 46,450; that run took 150.4 CPU-minutes
+at a time when this machine ran a scratch deck up to 58% slower than in the
+morning.
+With the zero bench at its 30 ps bound (33,100 iterations a case) the last
+CI run on a clean clone took 119.4 CPU-minutes and 18.9 minutes of wall time
+on 8 cores, within the 150 CPU-minute budget; the line per bench is in the
+README. The failure note on the extracted core's run time holds the three
+attempts.
 
 **R11.** The coefficient table now comes from ``make table`` (typical,
 ``.ac`` at 10 kHz with ammeters on the pair's drains). gm runs from 0.470 mS

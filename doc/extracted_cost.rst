@@ -75,10 +75,11 @@ reads about 1.1% under the 5 ps one. A tolerance of 1 at 20 ps gave
 --------------------------------------------
 
 With the tolerance of 7 the CI run on a clean clone took 150.4 CPU-minutes,
-the Newton iterations of a zero case having fallen by a fifth while the
-same deck ran 20 to 40% slower on this machine than in the morning (11.1 s
-then, 12.1 to 17.6 s in three runs one after another later). The zero
-bench's 69 transients were 79.1 of those minutes.
+the Newton iterations of a zero case having fallen by a fifth while this
+machine ran slower than in the morning: a 60 ns scratch copy of the quiet
+case took 11.1 s of CPU then, and 12.1, 13.6 and 17.6 s in three runs one
+after another about an hour later. The zero bench's 69 transients were
+79.1 of those minutes.
 
 The zero bench has no RF tone, and its figures are the offset and the
 ripple's effect. It now runs at 1.5 times the tone cases' step bound,
@@ -92,3 +93,6 @@ that the rows judge. The 3 sigma limits of the offset were -6.947 and
 figure 0.1397 mV in both, and the largest start distance 3.054 against
 3.047 mV. A zero case took 33,100 Newton iterations and 44 s of CPU on
 average, against 46,450 at 20 ps.
+
+The CI run on a clean clone with both changes took 119.4 CPU-minutes and
+18.9 minutes of wall time on 8 cores, the zero bench 51.6 of them.

@@ -32,21 +32,21 @@ row marked pending stands in `signoff/pending` with its reason.
 
 | Row                       | Figure                                   | Limit             | Corner                | View           | Bench  | Result                      |
 |---------------------------|------------------------------------------|-------------------|-----------------------|----------------|--------|-----------------------------|
-| function_typical          | 36.85 mV (2.5 GHz LO)                    | >= 25 mV          | typical               | extracted core | band   | met                         |
-| function                  | 32.63 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner          | extracted core | band   | met                         |
-| gain                      | 33.62 mV (fast_hot)                      | >= 25 mV          | every corner          | extracted core | tone   | met                         |
+| function_typical          | 36.73 mV (2.5 GHz LO)                    | >= 25 mV          | typical               | extracted core | band   | met                         |
+| function                  | 32.56 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner          | extracted core | band   | met                         |
+| gain                      | 33.52 mV (fast_hot)                      | >= 25 mV          | every corner          | extracted core | tone   | met                         |
 | rejection                 | 21.88 dB (slow_cold)                     | >= 19 dB          | every corner          | extracted core | tone   | met                         |
 | supply_rejection          | 7.3e-4 mV (slow_cold)                    | <= 3 mV           | every corner          | extracted core | zero   | met                         |
 | supply_rejection_mismatch | 0.140 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples   | extracted core | zero   | met                         |
-| offset                    | 9.50 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples   | extracted core | zero   | met                         |
+| offset                    | 9.44 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples   | extracted core | zero   | met                         |
 | power                     | 0.448 mW                                 | <= 1.5 mW         | typical               | extracted core | frame  | met                         |
 | dynamic_range             | not measured                             | >= 44 dB          | every corner          | model          | model  | pending, model not built    |
 | model_agreement           | not measured                             | within 10%        | every corner          | model          | tone   | pending, model not built    |
 | dynamic_range_1mhz        | not measured                             | >= 50 dB          | every corner          | model          | model  | stretch, model not built    |
-| compression               | -9.57 dBm (slow_cold)                    | >= -12 dBm        | every corner          | extracted core | p1db   | stretch, met                |
+| compression               | -9.58 dBm (slow_cold)                    | >= -12 dBm        | every corner          | extracted core | p1db   | stretch, met                |
 | logic rows (5)            | not measured                             | see limits        | typical               | RTL, flow      | logic  | pending, not built          |
-| modes_output (own)        | 46.98 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner          | extracted core | modes  | met                         |
-| modes_agreement (own)     | +0.49% (slow_cold, 50 MHz LO)            | within 10%        | every corner          | extracted core | modes  | met                         |
+| modes_output (own)        | 46.88 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner          | extracted core | modes  | met                         |
+| modes_agreement (own)     | +0.53% (typical, 50 MHz LO)              | within 10%        | every corner          | extracted core | modes  | met                         |
 
 Each drawn leaf also has its own configuration in `signoff/` (DRC with the
 kit's KLayout deck, LVS with Magic and Netgen, and one row on the leaf's
@@ -66,19 +66,19 @@ The same run gave these figures at each corner.
 
 | Figure (bench)                         | typical   | slow_cold | fast_hot  |
 |----------------------------------------|-----------|-----------|-----------|
-| On-frequency output, 50 MHz LO (band)  | 65.0 mV   | 66.0 mV   | 64.3 mV   |
-| On-frequency output, 2.5 GHz LO (band) | 36.9 mV   | 40.7 mV   | 32.6 mV   |
-| On-frequency output, 2.4 GHz LO (tone) | 37.9 mV   | 41.0 mV   | 33.6 mV   |
-| Output 10 MHz off the LO (tone)        | 2.93 mV   | 3.31 mV   | 2.49 mV   |
+| On-frequency output, 50 MHz LO (band)  | 65.1 mV   | 66.0 mV   | 64.3 mV   |
+| On-frequency output, 2.5 GHz LO (band) | 36.7 mV   | 40.7 mV   | 32.6 mV   |
+| On-frequency output, 2.4 GHz LO (tone) | 37.8 mV   | 41.0 mV   | 33.5 mV   |
+| Output 10 MHz off the LO (tone)        | 2.93 mV   | 3.30 mV   | 2.49 mV   |
 | Rejection (tone)                       | 22.2 dB   | 21.9 dB   | 22.6 dB   |
 | Input 1 dB compression (p1db)          | above -8 dBm | -9.6 dBm | above -8 dBm |
-| Loads under VDD as the window opens    | 3.0 mV    | 3.7 mV    | 2.4 mV    |
+| Loads under VDD as the window opens    | 3.0 mV    | 3.7 mV    | 2.5 mV    |
 
 The compression search stops at -8 dBm, so "above -8 dBm" means that the gain
 had not fallen 1 dB there. The frame bench, which starts with a whole 40-cycle
-reset and holds for the frame's 8 cycles, held -37.85 mV for the tone case of
+reset and holds for the frame's 8 cycles, held -37.73 mV for the tone case of
 45 degrees, where the tone bench's short start and 2-cycle hold gave
--37.93 mV for the same case (0.2% apart).
+-37.82 mV for the same case (0.2% apart).
 
 ## 2 Set-up
 
@@ -122,35 +122,38 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 156.3
-CPU-minutes (user plus system, from `time bash .ci/run`) and 25.3 minutes of
-wall time on a machine with 8 cores. That is 6.3 CPU-minutes over the budget
-of 150, which a CI machine with 2 cores and 120 minutes needs, and it stands
-in `signoff/pending`. The benches' share, summed from the CPU time of each
-ngspice case of the same run (`cpu.txt` in each run folder), is listed
-below. One whole-frame transient at a 2.4 GHz LO took about 73 s in this
-run, and one at a 50 MHz LO about 20 s.
+The whole `.ci/run` on a clean clone with an empty HOME took 119.4
+CPU-minutes (user plus system, from `time bash .ci/run`) and 18.9 minutes of
+wall time on a machine with 8 cores, within the budget of 150 CPU-minutes
+that a CI machine with 2 cores and 120 minutes needs. The benches' share,
+summed from the CPU time of each ngspice case of the same run (`cpu.txt` in
+each run folder), is listed below. One whole-frame transient at a 2.4 GHz LO
+took about 66 s in this run at the tone cases' 20 ps step bound, a zero case
+about 45 s at its 30 ps bound, and one at a 50 MHz LO 14 to 20 s.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 84.5        |
-| tone                                         | 3    | 24         | 27.1        |
-| band (2 LO frequencies, and the planted fault's 2 runs at typical) | 8 | 32 | 21.1 |
-| p1db                                         | 3    | 9          | 11.0        |
-| modes                                        | 3    | 12         | 5.8         |
-| frame                                        | 1    | 1          | 4.0         |
-| five leaf configurations (DRC, LVS, extraction, one row each) |  |  | about 1.5 |
-| pytest, netlists, layout and sequencer build |      |            | about 1     |
+| zero (3 corners and 20 samples)              | 23   | 69         | 51.6        |
+| tone                                         | 3    | 24         | 26.5        |
+| band (2 LO frequencies)                      | 6    | 24         | 16.8        |
+| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.8         |
+| p1db                                         | 3    | 9          | 9.4         |
+| modes                                        | 3    | 12         | 5.3         |
+| frame                                        | 1    | 1          | 3.4         |
+| five leaf configurations, pytest, netlists, layout and sequencer build |  |  | about 2.5 |
 
-The drawn core raised the cost of a transient, because Magic writes each
-finger as a device (see the failure note on the extracted core's run time).
-The relative tolerance of 2e-3 and a 2-cycle hold cut the Newton iterations
-of a zero case from 66,000 to 56,500. Three runs of nearly the same sources
-on this machine took 169.3, 150.8 and 156.3 CPU-minutes, the first with one
-reset cycle at the start instead of two, so the machine's own speed moves
-the total by about 10%. One case of the same netlist took 1.17 ms of CPU a
-Newton iteration alone and 1.3 to 1.4 ms with four or eight runs side by
-side.
+Two changes to the case decks brought the run under the budget (see the
+failure note on the extracted core's run time). ngspice lowers the
+truncation tolerance to 1 in a deck with XSPICE devices, which rejected a
+step or two at every LO edge; the decks set it back to 7 (`xtrtol`), which
+cut the Newton iterations of a zero case from 58,200 to 46,450. The zero
+bench, which has no RF tone, then went to a 30 ps step bound, 33,100
+iterations a case. Both stand on `make convergence` (see the design
+review). The CPU time of the same work moves with this machine's load: a
+60 ns scratch copy of the zero bench's quiet case took 11.1 s of CPU in the
+morning and 12.1, 13.6 and 17.6 s in three runs one after another about an
+hour later, and the CI run with the first change alone took 150.4
+CPU-minutes at such a time.
 
 ## 4 Layout of the repository
 
