@@ -93,7 +93,11 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
+# The open items close the run: the pending list holds every figure not yet
+# met and every part not yet built, the project's own keys too.
 ci: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build
