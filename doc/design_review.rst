@@ -213,10 +213,10 @@ ngspice's truncation tolerance back to 7 (R6), which cut a zero case's
 Newton iterations from 58,200 to 46,450; that run took 150.4 CPU-minutes
 at a time when this machine ran a scratch deck up to 58% slower than in the
 morning.
-With the zero bench at its 30 ps bound (33,100 iterations a case) the last
-CI run on a clean clone took 119.4 CPU-minutes and 18.9 minutes of wall time
-on 8 cores, within the 150 CPU-minute budget; the line per bench is in the
-README. The failure note on the extracted core's run time holds the three
+With the zero bench at its 30 ps bound (33,100 iterations a case) two CI
+runs on a clean clone took 119.4 and 91.6 CPU-minutes (18.9 and 15.2
+minutes of wall time on 8 cores) for the same work, within the 150
+CPU-minute budget; the line per bench of the last is in the README. The failure note on the extracted core's run time holds the three
 attempts.
 
 **R11.** The coefficient table now comes from ``make table`` (typical,
