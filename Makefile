@@ -60,29 +60,25 @@ CONVERGENCE_BENCHES ?= tone band
 # rows judge (the offset's 3 sigma limits, the largest ripple figure).
 CONVERGENCE_SAMPLED ?= zero
 
+# One normal and one halved run of each bench in $(1): $(2) comes before
+# signoff sim, $(3) after it, and $(4) is passed to the comparison.
+define convergence_pair
+@for bench in $(1); do \
+	runs=build/signoff/bhanu.sim.$$bench/spec/$$bench; \
+	rm -rf build/convergence/$$bench.normal build/convergence/$$bench.halved; \
+	$(2) signoff sim signoff/bhanu.toml $$bench --corner typical $(3); \
+	cp -r $$runs build/convergence/$$bench.normal && \
+	$(2) BHANU_CONVERGENCE=1 signoff sim signoff/bhanu.toml $$bench --corner typical $(3); \
+	cp -r $$runs build/convergence/$$bench.halved && \
+	$(PYTHON) -m benches.convergence $(4) build/convergence/$$bench.normal \
+		build/convergence/$$bench.halved || exit 1; \
+done
+endef
+
 convergence: all
 	@mkdir -p build/convergence
-	@for bench in $(CONVERGENCE_BENCHES); do \
-		runs=build/signoff/bhanu.sim.$$bench/spec/$$bench; \
-		rm -rf build/convergence/$$bench.normal build/convergence/$$bench.halved; \
-		BHANU_CASE_JOBS=$(CASE_JOBS) signoff sim signoff/bhanu.toml $$bench --corner typical --samples 0; \
-		cp -r $$runs build/convergence/$$bench.normal && \
-		BHANU_CASE_JOBS=$(CASE_JOBS) BHANU_CONVERGENCE=1 \
-			signoff sim signoff/bhanu.toml $$bench --corner typical --samples 0; \
-		cp -r $$runs build/convergence/$$bench.halved && \
-		$(PYTHON) -m benches.convergence build/convergence/$$bench.normal \
-			build/convergence/$$bench.halved || exit 1; \
-	done
-	@for bench in $(CONVERGENCE_SAMPLED); do \
-		runs=build/signoff/bhanu.sim.$$bench/spec/$$bench; \
-		rm -rf build/convergence/$$bench.normal build/convergence/$$bench.halved; \
-		signoff sim signoff/bhanu.toml $$bench --corner typical; \
-		cp -r $$runs build/convergence/$$bench.normal && \
-		BHANU_CONVERGENCE=1 signoff sim signoff/bhanu.toml $$bench --corner typical; \
-		cp -r $$runs build/convergence/$$bench.halved && \
-		$(PYTHON) -m benches.convergence --samples build/convergence/$$bench.normal \
-			build/convergence/$$bench.halved || exit 1; \
-	done
+	$(call convergence_pair,$(CONVERGENCE_BENCHES),BHANU_CASE_JOBS=$(CASE_JOBS),--samples 0,)
+	$(call convergence_pair,$(CONVERGENCE_SAMPLED),,,--samples)
 
 test: all
 	$(PYTHON) -m pytest -q
