@@ -106,8 +106,8 @@ eta is under the 0.68 that the plan's gain budget assumed, most of all at
 fast_hot, where the extracted fold node costs about 0.09 against the
 schematic. The gain budget of R8 carries the measured values.
 
-**R3.** One whole-frame transient at a 2.4 GHz LO took about 66 s of CPU in
-the last CI run at the tone cases' 20 ps bound, and a zero case about 45 s
+**R3.** One whole-frame transient at a 2.4 GHz LO took about 48 s of CPU in
+the last CI run at the tone cases' 20 ps bound, and a zero case about 34 s
 at its 30 ps bound (extracted core, 33,100 Newton iterations for the zero
 bench's quiet case at typical). The CI wall time and CPU time are in the
 README.
@@ -213,9 +213,9 @@ ngspice's truncation tolerance back to 7 (R6), which cut a zero case's
 Newton iterations from 58,200 to 46,450; that run took 150.4 CPU-minutes
 at a time when this machine ran a scratch deck up to 58% slower than in the
 morning.
-With the zero bench at its 30 ps bound (33,100 iterations a case) two CI
-runs on a clean clone took 119.4 and 91.6 CPU-minutes (18.9 and 15.2
-minutes of wall time on 8 cores) for the same work, within the 150
+With the zero bench at its 30 ps bound (33,100 iterations a case) three CI
+runs on a clean clone took 119.4, 91.6 and 90.6 CPU-minutes (18.9, 15.2 and
+14.9 minutes of wall time on 8 cores) for the same work, within the 150
 CPU-minute budget; the line per bench of the last is in the README. The failure note on the extracted core's run time holds the three
 attempts.
 

@@ -94,6 +94,6 @@ figure 0.1397 mV in both, and the largest start distance 3.054 against
 3.047 mV. A zero case took 33,100 Newton iterations and 44 s of CPU on
 average, against 46,450 at 20 ps.
 
-Two CI runs on a clean clone with both changes took 119.4 and 91.6
-CPU-minutes (18.9 and 15.2 minutes of wall time on 8 cores) for the same
-work, the zero bench 51.6 and 41.1 of them.
+Three CI runs on a clean clone with both changes took 119.4, 91.6 and 90.6
+CPU-minutes (18.9, 15.2 and 14.9 minutes of wall time on 8 cores) for the
+same work, the zero bench 51.6, 41.1 and 39.6 of them.

@@ -122,24 +122,24 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 91.6
-CPU-minutes (user plus system, from `time bash .ci/run`) and 15.2 minutes of
+The whole `.ci/run` on a clean clone with an empty HOME took 90.6
+CPU-minutes (user plus system, from `time bash .ci/run`) and 14.9 minutes of
 wall time on a machine with 8 cores, within the budget of 150 CPU-minutes
-that a CI machine with 2 cores and 120 minutes needs. A run of the same
-benches half an hour before, which differed only in its docs and in not
-printing the pending list at the end, took 119.4 CPU-minutes and 18.9
-minutes. The benches' share of the last run, summed from the CPU time of
+that a CI machine with 2 cores and 120 minutes needs. Two earlier runs of
+the same benches that day, which differed only in their docs, the
+Makefile's convergence recipe and the pending list printed at the end, took
+119.4 and 91.6 CPU-minutes. The benches' share of the last run, summed from the CPU time of
 each ngspice case (`cpu.txt` in each run folder), is listed below. One whole-frame transient at a 2.4 GHz LO
-took about 48 s at the tone cases' 20 ps step bound, a zero case about 36 s
+took about 48 s at the tone cases' 20 ps step bound, a zero case about 34 s
 at its 30 ps bound, and one at a 50 MHz LO about 10 s.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 41.1        |
+| zero (3 corners and 20 samples)              | 23   | 69         | 39.6        |
 | tone                                         | 3    | 24         | 19.2        |
-| band (2 LO frequencies)                      | 6    | 24         | 11.1        |
-| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.7         |
-| p1db                                         | 3    | 9          | 7.3         |
+| band (2 LO frequencies)                      | 6    | 24         | 11.4        |
+| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.6         |
+| p1db                                         | 3    | 9          | 7.5         |
 | modes                                        | 3    | 12         | 4.3         |
 | frame                                        | 1    | 1          | 2.8         |
 | five leaf configurations, pytest, netlists, layout and sequencer build |  |  | about 2 |
@@ -155,8 +155,8 @@ review). The CPU time of the same work moves with this machine's load: a
 60 ns scratch copy of the zero bench's quiet case took 11.1 s of CPU in the
 morning and 12.1, 13.6 and 17.6 s in three runs one after another about an
 hour later, and the CI run with the first change alone took 150.4
-CPU-minutes at such a time. The two runs with both changes, 119.4 and 91.6
-CPU-minutes, did the same work.
+CPU-minutes at such a time. The three runs with both changes, 119.4, 91.6
+and 90.6 CPU-minutes, did the same work.
 
 ## 4 Layout of the repository
 
