@@ -17,6 +17,11 @@ SAMPLE_RUN = re.compile(r"_sample_\d+$")
 # 3 sigma limits about the mean, or the value of largest magnitude.
 STATISTICS = {"offset_mv": "3sigma", "psr_mv": "largest", "start_mv": "largest"}
 
+# Figures left out of the comparison: the model's error is the difference of
+# two compared figures (on_mv and model_on_mv) and sits near zero, and the
+# compression flags are 0 or 1.
+SKIPPED = {"model_error_pct", "compression_bounded", "compression_1mhz_bounded"}
+
 
 class ConvergenceError(Exception):
     pass
@@ -49,7 +54,8 @@ def read_figures(folder):
                 raise ConvergenceError(f"{log}: '{line}' is not numeric") from None
             if not math.isfinite(value):
                 raise ConvergenceError(f"{log}: '{line}' is not finite")
-            figures[(run, found.group(1))] = value
+            if found.group(1) not in SKIPPED:
+                figures[(run, found.group(1))] = value
     if not figures:
         raise ConvergenceError(f"{folder}: no run with a command.log")
     return figures
