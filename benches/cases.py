@@ -25,6 +25,7 @@ BANDWIDTH      = 4e6
 RELTOL         = 2e-3
 TRTOL          = 7
 DAC_LINES      = 31
+FAST_RIPPLE    = 1e9
 TABLE          = ROOT / "logic" / "bhanu_coefficients.svh"
 
 # ------------------------------------------------------------------
@@ -72,6 +73,29 @@ def crossing_cases():
     return [crossing_case(lo) for lo in measure.CROSSING_LOS] + [("quiet", AT_TONE_LO)]
 
 
+def ripple_case(frequency, phase):
+    # A supply tone above 1 GHz is as fast as the RF tone, so it takes the
+    # tone cases' step bound. The zero bench's wider bound was shown with a
+    # ripple slower than the LO.
+    kstep = "1.5" if frequency <= FAST_RIPPLE else "1"
+    return (measure.ripple_name(frequency, phase).removesuffix(".dat"),
+            {"aripple": f"{RIPPLE:g}", "pripple": str(int(phase)), "fripple": f"{frequency:g}", "kstep": kstep})
+
+
+def ripple_cases():
+    """The zero bench's quiet case, then both ripple phases at each frequency of BHANU_RIPPLES."""
+    return [("quiet", {"kstep": "1.5"})] + [ripple_case(frequency, phase)
+                                           for frequency in measure.ripple_frequencies()
+                                           for phase in measure.RIPPLE_PHASES]
+
+
+def lo_cases():
+    """The band bench's four phases at each LO of BHANU_LOS."""
+    return [(name, values | {"flo": f"{lo:g}"})
+            for lo in measure.sweep_los()
+            for name, values in phase_cases(measure.lo_prefix(lo), 0)]
+
+
 AT_TONE_LO = {"flo": f"{TONE_LO:g}"}
 
 BENCHES = {
@@ -90,10 +114,21 @@ BENCHES = {
     # The sels are read from BHANU_SELS when the bench runs.
     "modes": ({}, mode_cases),
     "crossing": ({}, crossing_cases()),
+    # Sweeps for the datasheet, run by benches/sweeps.toml. BHANU_RIPPLES and
+    # BHANU_LOS narrow the frequencies for runs by hand.
+    "ripple": (AT_TONE_LO, ripple_cases),
+    "lo":     ({}, lo_cases),
 }
 
 DEFAULTS = {"arf": "0", "frf": "{flo}", "prf": "0", "aripple": "0", "pripple": "0", "bw": "4meg",
             "nreset": "2", "nhold": "2", "nextreset": "0", "sel0": "0", "sel1": "0", "kstep": "1"}
+
+
+# stimulus.spice holds a default for these, so a case's own value is written
+# after it (the last .param of a name wins). Keep them the last .param lines
+# of the deck, because ngspice 45 loses an unbraced parameter that is defined
+# after a repeated one.
+STIMULUS_PARAMETERS = ("fripple",)
 
 
 class CaseError(Exception):
@@ -163,7 +198,8 @@ def local_sources(folder):
 
 
 def deck(name, values, header, netlist, start, convergence):
-    params = "\n".join(f".param {key} = {value}" for key, value in values.items())
+    params = "\n".join(f".param {key} = {value}" for key, value in values.items() if key not in STIMULUS_PARAMETERS)
+    late = "".join(f".param {key} = {value}\n" for key, value in values.items() if key in STIMULUS_PARAMETERS)
     scale, reltol = (0.5, RELTOL / 2) if convergence else (1, RELTOL)
     return f"""Bhanu case {name}
 .include {header}
@@ -176,7 +212,7 @@ def deck(name, values, header, netlist, start, convergence):
 .param tmax = {{{scale:g}*kstep*max(20p, min(100p, 0.02/flo))}}
 {start}
 .include stimulus.spice
-* A deck with XSPICE devices (the sequencer's bridges) has its truncation
+{late}* A deck with XSPICE devices (the sequencer's bridges) has its truncation
 * tolerance cut from 7 to 1 by ngspice unless xtrtol is set. At 1, every LO
 * edge rejects a step or two; 7 is ngspice's own default, and the
 * convergence run bounds the error that it allows.

@@ -18,6 +18,10 @@ SELS   = (0, 1, 2, 3)
 
 CROSSING_LOS = (5e7, 2.5e9)
 
+RIPPLE_PHASES      = ("000", "090")
+RIPPLE_FREQUENCIES = (1e6, 1e7, 5e7, 2e8, 1e9, 2e9, 2.39e9, 2.4e9)
+SWEEP_LOS          = (5e7, 2.5e8, 5e8, 1e9, 1.5e9, 2e9, 2.5e9)
+
 P1DB_FIRST     = (-20.0, -12.0)
 P1DB_STEP      = 4.0
 COMPRESSION_DB = -1.0
@@ -294,6 +298,42 @@ def crossing_name(lo):
     return f"on_{lo / 1e6:g}mhz.dat"
 
 
+def frequencies(variable, allowed, text=None):
+    """The frequencies of a sweep: those listed in variable (Hz, for example "5e7,2.4e9"), else all allowed."""
+    if text is None:
+        text = os.environ.get(variable)
+        if text is None:
+            return tuple(allowed)
+    try:
+        chosen = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise MeasurementError(f"{variable} '{text}' is not a list of frequencies in Hz") from None
+    if len(set(chosen)) != len(chosen) or not set(chosen) <= set(allowed):
+        listed = ", ".join(f"{frequency:g}" for frequency in allowed)
+        raise MeasurementError(f"{variable} '{text}' repeats a frequency or holds one outside {listed}")
+    return tuple(frequency for frequency in allowed if frequency in chosen)
+
+
+def ripple_frequencies(text=None):
+    return frequencies("BHANU_RIPPLES", RIPPLE_FREQUENCIES, text)
+
+
+def sweep_los(text=None):
+    return frequencies("BHANU_LOS", SWEEP_LOS, text)
+
+
+def frequency_label(frequency):
+    return f"{frequency / 1e6:g}mhz"
+
+
+def ripple_name(frequency, phase):
+    return f"ripple_{frequency_label(frequency)}_{phase}.dat"
+
+
+def lo_prefix(lo):
+    return f"on_{frequency_label(lo)}"
+
+
 def p1db_name(dbm):
     return f"p1db_{'m' if dbm < 0 else 'p'}{abs(dbm):g}.dat"
 
@@ -378,6 +418,19 @@ def crossing_bench(folder):
     ]
 
 
+def ripple_bench(folder):
+    quiet = held(folder, "quiet.dat", "vif")
+    figures = [("offset_mv", 1e3 * quiet)]
+    for frequency in ripple_frequencies():
+        ripple_000, ripple_090 = (held(folder, ripple_name(frequency, phase), "vif") for phase in RIPPLE_PHASES)
+        figures.append((f"psr_mv_{frequency_label(frequency)}", 1e3 * supply_figure(ripple_000, ripple_090, quiet)))
+    return figures
+
+
+def lo_bench(folder):
+    return [(f"on_mv_{frequency_label(lo)}", 1e3 * phase_outputs(folder, lo_prefix(lo), "vif")) for lo in sweep_los()]
+
+
 BENCHES = {
     "tone":     tone_bench,
     "band":     band_bench,
@@ -386,6 +439,8 @@ BENCHES = {
     "p1db":     p1db_bench,
     "modes":    modes_bench,
     "crossing": crossing_bench,
+    "ripple":   ripple_bench,
+    "lo":       lo_bench,
 }
 
 

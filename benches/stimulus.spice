@@ -23,7 +23,9 @@
 .tran {tmax} {tstop} 0 {tmax}
 
 * ---------------------------------------------------------------- supplies ---
-vdd    vdd_s  0      dc {vdd} sin({vdd} {aripple} 50meg 0 0 {pripple})
+* A bench that sweeps the ripple sets fripple again after this file.
+.param fripple = 50meg
+vdd    vdd_s  0      dc {vdd} sin({vdd} {aripple} {fripple} 0 0 {pripple})
 rvdd   vdd_s  VDD    0.05
 ibias  0      ibias  10u
 rbias  ibias  0      1meg

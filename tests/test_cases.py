@@ -146,3 +146,94 @@ def test_only_the_zero_bench_widens_its_step_bound():
     bounds = {bench: (cases.DEFAULTS | overrides)["kstep"] for bench, (overrides, _) in cases.BENCHES.items()}
     assert bounds.pop("zero") == "1.5"
     assert set(bounds.values()) == {"1"}
+
+
+# ------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------
+
+def bench_deck(bench, name, changes):
+    overrides, _ = cases.BENCHES[bench]
+    return cases.case_deck(name, cases.DEFAULTS | overrides | changes, "header.spice", "cells.spice", 2, False)
+
+
+def test_ripple_cases_are_those_the_measurements_read(monkeypatch):
+    monkeypatch.delenv("BHANU_RIPPLES", raising=False)
+    names = [f"{name}.dat" for name, _ in cases.ripple_cases()]
+    assert names[0] == "quiet.dat"
+    assert names[1:] == [measure.ripple_name(frequency, phase) for frequency in measure.RIPPLE_FREQUENCIES
+                         for phase in ("000", "090")]
+
+
+def test_ripple_cases_follow_bhanu_ripples(monkeypatch):
+    monkeypatch.setenv("BHANU_RIPPLES", "2.4e9,1e6")
+    assert [name for name, _ in cases.ripple_cases()] == ["quiet", "ripple_1mhz_000", "ripple_1mhz_090",
+                                                          "ripple_2400mhz_000", "ripple_2400mhz_090"]
+    monkeypatch.setenv("BHANU_RIPPLES", "1e6,1e6")
+    with pytest.raises(measure.MeasurementError):
+        cases.ripple_cases()
+
+
+@pytest.mark.parametrize("frequency, kstep", [(1e6, "1.5"), (1e9, "1.5"), (2e9, "1"), (2.4e9, "1")])
+def test_ripple_case_values(frequency, kstep):
+    name, values = cases.ripple_case(frequency, "090")
+    assert name == measure.ripple_name(frequency, "090").removesuffix(".dat")
+    assert float(values["fripple"]) == frequency
+    assert values["pripple"] == "90"
+    assert values["aripple"] == "0.03"
+    assert values["kstep"] == kstep
+
+
+def test_ripple_bench_runs_at_the_tone_lo():
+    assert cases.BENCHES["ripple"][0] == {"flo": "2.4e+09"}
+
+
+def test_ripple_quiet_deck_is_that_of_the_zero_bench():
+    assert bench_deck("ripple", "quiet", dict(cases.ripple_cases())["quiet"]) == bench_deck("zero", "quiet", {})
+
+
+def test_ripple_frequency_follows_the_stimulus():
+    """The stimulus default is read as the last .param, and a case's own value comes after it."""
+    stimulus = (cases.ROOT / "benches" / "stimulus.spice").read_text()
+    assert re.search(r"^\.param fripple = 50meg$", stimulus, re.M)
+    assert re.search(r"^vdd .* sin\(\{vdd\} \{aripple\} \{fripple\} 0 0 \{pripple\}\)$", stimulus, re.M)
+
+    name, changes = cases.ripple_case(2.39e9, "000")
+    text = bench_deck("ripple", name, changes)
+    params = re.findall(r"^\.param (\w+)", text, re.M)
+    assert params[-1] == "fripple"
+    assert params.count("fripple") == 1
+    assert text.index(".param fripple = 2.39e+09\n") > text.index(".include stimulus.spice\n")
+
+
+def test_decks_without_a_ripple_frequency_leave_it_to_the_stimulus(monkeypatch):
+    monkeypatch.delenv("BHANU_SELS", raising=False)
+    for bench, (_, listed) in cases.BENCHES.items():
+        if bench in ("ripple", "lo"):
+            continue
+        for name, changes in listed() if callable(listed) else listed:
+            text = bench_deck(bench, name, changes)
+            assert "fripple" not in text
+            assert ".include stimulus.spice\n* A deck with XSPICE" in text
+
+
+def test_lo_cases_set_their_own_lo(monkeypatch):
+    monkeypatch.delenv("BHANU_LOS", raising=False)
+    listed = cases.lo_cases()
+    assert [name for name, _ in listed] == [f"{measure.lo_prefix(lo)}_{phase}" for lo in measure.SWEEP_LOS
+                                            for phase in measure.PHASES]
+    changes = dict(listed)
+    assert float(changes["on_250mhz_135"]["flo"]) == 2.5e8
+    assert float(changes["on_2500mhz_000"]["flo"]) == 2.5e9
+    assert changes["on_1500mhz_045"]["prf"] == "45"
+    assert changes["on_1500mhz_045"]["frf"] == "{flo}"
+    assert float(changes["on_50mhz_090"]["arf"]) == pytest.approx(0.0632456, rel=1e-5)
+    assert cases.BENCHES["lo"][0] == {}
+
+
+def test_lo_cases_follow_bhanu_los(monkeypatch):
+    monkeypatch.setenv("BHANU_LOS", "5e7")
+    assert [name for name, _ in cases.lo_cases()] == ["on_50mhz_000", "on_50mhz_045", "on_50mhz_090", "on_50mhz_135"]
+    monkeypatch.setenv("BHANU_LOS", "50meg")
+    with pytest.raises(measure.MeasurementError):
+        cases.lo_cases()

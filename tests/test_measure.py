@@ -10,8 +10,9 @@ import sys
 import numpy as np
 import pytest
 
-from benches import measure
+from benches import measure, sweep_record
 from benches.measure import MeasurementError
+from benches.sweep_record import RecordError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -574,3 +575,291 @@ def test_unknown_bench_exits_non_zero(tmp_path):
     result = run_measure("noise", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------
+
+def test_frequencies_default_to_the_whole_list(monkeypatch):
+    monkeypatch.delenv("BHANU_RIPPLES", raising=False)
+    monkeypatch.delenv("BHANU_LOS", raising=False)
+    assert measure.ripple_frequencies() == (1e6, 1e7, 5e7, 2e8, 1e9, 2e9, 2.39e9, 2.4e9)
+    assert measure.sweep_los() == (5e7, 2.5e8, 5e8, 1e9, 1.5e9, 2e9, 2.5e9)
+
+
+@pytest.mark.parametrize("text, chosen", [("2.4e9,5e7", (5e7, 2.4e9)), ("2400e6", (2.4e9,)),
+                                          ("2.39e9, 2.4e9", (2.39e9, 2.4e9))])
+def test_ripple_frequencies_narrowed(text, chosen):
+    assert measure.ripple_frequencies(text) == chosen
+
+
+def test_sweep_los_follow_bhanu_los(monkeypatch):
+    monkeypatch.setenv("BHANU_LOS", "2.5e9,5e7")
+    assert measure.sweep_los() == (5e7, 2.5e9)
+
+
+@pytest.mark.parametrize("text", ["", "5e7,x", "5e7,5e7", "3e9", "2.4e9;5e7", "nan", "5e7,"])
+def test_frequencies_refuse_garbled_lists(text):
+    with pytest.raises(MeasurementError):
+        measure.ripple_frequencies(text)
+
+
+def test_frequency_labels_are_figure_names():
+    labels = [measure.frequency_label(frequency)
+              for frequency in measure.RIPPLE_FREQUENCIES + measure.SWEEP_LOS]
+    assert all(re.fullmatch(r"\w+", label) for label in labels)
+    assert measure.frequency_label(2.39e9) == "2390mhz"
+    assert measure.frequency_label(1e6) == "1mhz"
+    assert measure.ripple_name(2.4e9, "090") == "ripple_2400mhz_090.dat"
+    assert measure.lo_prefix(2.5e8) == "on_250mhz"
+
+
+QUIET = -0.7e-3
+# held steps at ripple phases 0 and 90 degrees, and the figure they give
+RIPPLE_STEPS = {5e7: (0.6e-3, 0.8e-3, 1.0), 2.4e9: (-1.2e-3, 0.5e-3, 1.3)}
+
+
+def write_ripple(folder, steps=RIPPLE_STEPS, skip=()):
+    if "quiet.dat" not in skip:
+        write_case(folder, "quiet.dat", (QUIET, 0.0))
+    for frequency, (step_000, step_090, _) in steps.items():
+        for phase, step in (("000", step_000), ("090", step_090)):
+            name = measure.ripple_name(frequency, phase)
+            if name not in skip:
+                write_case(folder, name, (QUIET + step, 0.0))
+
+
+def test_ripple_bench(tmp_path):
+    write_ripple(tmp_path)
+    result = run_measure("ripple", tmp_path, {"BHANU_RIPPLES": "5e7,2.4e9"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["offset_mv", "psr_mv_50mhz", "psr_mv_2400mhz"]
+    assert values["offset_mv"] == pytest.approx(-0.7, abs=1e-4)
+    assert values["psr_mv_50mhz"] == pytest.approx(1.0, abs=1e-4)
+    assert values["psr_mv_2400mhz"] == pytest.approx(1.3, abs=1e-4)
+
+
+def test_ripple_bench_keeps_each_frequency_to_its_own_cases(tmp_path):
+    swapped = {5e7: RIPPLE_STEPS[2.4e9], 2.4e9: RIPPLE_STEPS[5e7]}
+    write_ripple(tmp_path, swapped)
+    result = run_measure("ripple", tmp_path, {"BHANU_RIPPLES": "5e7,2.4e9"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["psr_mv_50mhz"] == pytest.approx(1.3, abs=1e-4)
+    assert values["psr_mv_2400mhz"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_ripple_bench_over_every_frequency(tmp_path, monkeypatch):
+    monkeypatch.delenv("BHANU_RIPPLES", raising=False)
+    steps = {frequency: (1e-4 * index, 0.0, 0.1 * index)
+             for index, frequency in enumerate(measure.RIPPLE_FREQUENCIES, start=1)}
+    write_ripple(tmp_path, steps)
+    values = dict(measure.ripple_bench(str(tmp_path)))
+    for frequency, (_, _, expected) in steps.items():
+        assert values[f"psr_mv_{measure.frequency_label(frequency)}"] == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("missing", ["quiet.dat", "ripple_2400mhz_090.dat"])
+def test_ripple_bench_without_a_case_exits_non_zero(tmp_path, missing):
+    write_ripple(tmp_path, skip=(missing,))
+    result = run_measure("ripple", tmp_path, {"BHANU_RIPPLES": "5e7,2.4e9"})
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert missing in result.stderr
+
+
+def test_ripple_bench_with_garbled_frequencies_exits_non_zero(tmp_path):
+    write_ripple(tmp_path)
+    result = run_measure("ripple", tmp_path, {"BHANU_RIPPLES": "5e7,,2.4e9"})
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# held outputs at RF phases 0, 45, 90 and 135 degrees, largest first at one LO and last at the other
+LO_OUTPUTS = {5e7: (-46e-3, 20e-3, -10e-3, 5e-3), 2.5e9: (5e-3, -10e-3, 20e-3, -31e-3)}
+
+
+def write_lo(folder, outputs=LO_OUTPUTS, skip=()):
+    for lo, held_outputs in outputs.items():
+        for phase, output in zip(measure.PHASES, held_outputs):
+            name = f"{measure.lo_prefix(lo)}_{phase}.dat"
+            if name not in skip:
+                write_case(folder, name, (output, 0.0))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lo_bench_takes_the_largest_phase(tmp_path, reverse):
+    outputs = {lo: tuple(reversed(held_outputs)) if reverse else held_outputs
+               for lo, held_outputs in LO_OUTPUTS.items()}
+    write_lo(tmp_path, outputs)
+    result = run_measure("lo", tmp_path, {"BHANU_LOS": "5e7,2.5e9"})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"on_mv_50mhz": pytest.approx(46.0, abs=1e-4),
+                                      "on_mv_2500mhz": pytest.approx(31.0, abs=1e-4)}
+
+
+def test_lo_bench_without_a_phase_exits_non_zero(tmp_path):
+    write_lo(tmp_path, skip=("on_2500mhz_090.dat",))
+    result = run_measure("lo", tmp_path, {"BHANU_LOS": "5e7,2.5e9"})
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "on_2500mhz_090.dat" in result.stderr
+
+
+def test_lo_bench_with_an_unknown_lo_exits_non_zero(tmp_path):
+    write_lo(tmp_path)
+    result = run_measure("lo", tmp_path, {"BHANU_LOS": "5e7,2.4e9"})
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "BHANU_LOS" in result.stderr
+
+
+# ------------------------------------------------------------------
+# Sweep records
+# ------------------------------------------------------------------
+
+def test_read_figures(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("offset_mv = -0.7\n\npsr_mv_50mhz = 0.0123\npsr_mv_2400mhz = 1.5e+00\n")
+    assert sweep_record.read_figures(log) == {"offset_mv": -0.7, "psr_mv_50mhz": 0.0123, "psr_mv_2400mhz": 1.5}
+
+
+@pytest.mark.parametrize("text", [
+    "offset_mv = -0.7\ncases: case quiet failed\n",
+    "psr_mv_50mhz = 0.01 mV\n",
+    "psr_mv_50mhz = abc\n",
+    "psr_mv_50mhz = nan\n",
+    "psr_mv_50mhz = 0.1\npsr_mv_50mhz = 0.2\n",
+    "",
+], ids=["foreign_line", "unit_after_number", "text_value", "nan", "repeated", "empty"])
+def test_read_figures_refuses_garbled_logs(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(RecordError, match="command.log"):
+        sweep_record.read_figures(log)
+
+
+def test_read_figures_without_log_fails(tmp_path):
+    with pytest.raises(RecordError):
+        sweep_record.read_figures(tmp_path / "command.log")
+
+
+def test_sweep_rows_follow_the_frequencies():
+    figures = {"offset_mv": -0.7, "psr_mv_2400mhz": 1.3, "psr_mv_50mhz": 0.5}
+    assert sweep_record.sweep_rows("ripple", figures, (5e7, 2.4e9)) == [(5e7, 0.5), (2.4e9, 1.3)]
+    with pytest.raises(RecordError, match="psr_mv_2390mhz"):
+        sweep_record.sweep_rows("ripple", figures, (5e7, 2.39e9, 2.4e9))
+
+
+def test_record_text():
+    text = sweep_record.record_text("lo", [(5e7, 46.1234567), (2.5e9, 31.0)], "make lo-sweep", "every cell schematic")
+    assert text.splitlines() == ["# Generated by make lo-sweep at the typical corner, every cell schematic.",
+                                 "lo_hz,on_mv", "50000000,46.1235", "2500000000,31"]
+
+
+CELLS = """* The cells of bench lo
+* quad, extracted by Magic
+.subckt quad VSS xp xn lo_p lo_n out_p out_n
+.ends
+* reset, extracted by Magic
+.subckt reset VDD out_p out_n rst_g
+.ends
+* buffer
+.subckt buffer VDD VSS vbn out_p out_n if_p if_n
+.ends
+"""
+
+
+def test_view(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    assert sweep_record.view(path) == "quad, reset extracted with capacitance only, the rest schematic"
+    path.write_text(CELLS.replace(", extracted by Magic", ""))
+    assert sweep_record.view(path) == "every cell schematic"
+    path.write_text(".subckt quad VSS\n.ends\n")
+    with pytest.raises(RecordError):
+        sweep_record.view(path)
+    with pytest.raises(RecordError):
+        sweep_record.view(tmp_path / "none.spice")
+
+
+def test_cpu_seconds(tmp_path):
+    path = tmp_path / "cpu.txt"
+    path.write_text("quiet 34.50\nripple_1mhz_000 40.25\n")
+    assert sweep_record.cpu_seconds(path) == (2, pytest.approx(74.75, abs=1e-9))
+    path.write_text("quiet 34.50\nripple_1mhz_000\n")
+    with pytest.raises(RecordError):
+        sweep_record.cpu_seconds(path)
+    path.write_text("")
+    with pytest.raises(RecordError):
+        sweep_record.cpu_seconds(path)
+
+
+# Stands in for signoff: writes the run folder of the bench it is given,
+# with the figures and exit code that the test sets.
+FAKE_SIGNOFF = """#!{python}
+import os, sys
+from pathlib import Path
+arguments = sys.argv[1:]
+bench, out = arguments[2], Path(arguments[arguments.index("--out") + 1])
+folder = out / "spec" / bench / "typical"
+folder.mkdir(parents=True)
+(folder / "command.log").write_text(os.environ["FAKE_LOG"])
+(folder / "cpu.txt").write_text("quiet 30.0\\nripple_50mhz_000 12.5\\n")
+(folder / "cells.spice").write_text("* gm, extracted by Magic\\n* buffer\\n")
+(out / "arguments.txt").write_text(" ".join(arguments) + " jobs=" + os.environ["BHANU_CASE_JOBS"])
+sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
+"""
+
+
+def run_record(tmp_path, monkeypatch, log, exit_code=0, narrowed="5e7,2.4e9"):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(FAKE_SIGNOFF.format(python=sys.executable))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_LOG", log)
+    monkeypatch.setenv("FAKE_EXIT", str(exit_code))
+    monkeypatch.setenv("BHANU_RIPPLES", narrowed)
+    monkeypatch.delenv("BHANU_CASE_JOBS", raising=False)
+    record = tmp_path / "ripple_sweep.csv"
+    code = sweep_record.main(["ripple", str(record), "--out", str(tmp_path / "out")])
+    return code, record
+
+
+def test_sweep_record_writes_the_record(tmp_path, monkeypatch):
+    code, record = run_record(tmp_path, monkeypatch, "offset_mv = -0.7\npsr_mv_50mhz = 0.5\npsr_mv_2400mhz = 1.3\n")
+    assert code == 0
+    lines = record.read_text().splitlines()
+    assert lines[0].startswith("# Generated by BHANU_RIPPLES=5e7,2.4e9 python3 -m benches.sweep_record ripple ")
+    assert "signoff sim benches/sweeps.toml ripple --corner typical --samples 0 -j 1" in lines[0]
+    assert lines[0].endswith(" at the typical corner, gm extracted with capacitance only, the rest schematic.")
+    assert lines[1:] == ["ripple_hz,psr_mv", "50000000,0.5", "2400000000,1.3"]
+    arguments = (tmp_path / "out" / "arguments.txt").read_text()
+    assert arguments.startswith("sim benches/sweeps.toml ripple --corner typical --samples 0 -j 1 --out ")
+    assert arguments.endswith(" jobs=2")
+
+
+def test_sweep_record_fails_with_the_run(tmp_path, monkeypatch):
+    code, record = run_record(tmp_path, monkeypatch, "offset_mv = -0.7\npsr_mv_50mhz = 0.5\npsr_mv_2400mhz = 1.3\n",
+                              exit_code=1)
+    assert code != 0
+    assert not record.exists()
+
+
+@pytest.mark.parametrize("log", ["offset_mv = -0.7\npsr_mv_50mhz = 0.5\n",
+                                 "offset_mv = -0.7\npsr_mv_50mhz = 0.5\npsr_mv_2400mhz = inf\n"])
+def test_sweep_record_fails_on_a_missing_figure(tmp_path, monkeypatch, log):
+    code, record = run_record(tmp_path, monkeypatch, log)
+    assert code != 0
+    assert not record.exists()
+
+
+def test_sweep_record_refuses_garbled_frequencies_before_the_run(tmp_path, monkeypatch):
+    code, record = run_record(tmp_path, monkeypatch, "psr_mv_50mhz = 0.5\n", narrowed="5e7,fifty")
+    assert code != 0
+    assert not record.exists()
+    assert not (tmp_path / "out").exists()
