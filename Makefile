@@ -220,6 +220,51 @@ crossings: all
 	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed" >&2; exit 1; fi
 
 # ----------------------------------------------------------------------------
+# Transistor sweeps for the datasheet
+# ----------------------------------------------------------------------------
+
+SWEEP_JOBS ?= 2
+
+.PHONY: ripple-sweep lo-sweep
+
+# Output against supply ripple frequency and against LO frequency at typical,
+# kept out of CI. BHANU_RIPPLES and BHANU_LOS narrow a run by hand.
+ripple-sweep: all
+	BHANU_CASE_JOBS=$(SWEEP_JOBS) $(PYTHON) -m benches.sweep_record ripple doc/records/ripple_sweep.csv
+
+lo-sweep: all
+	BHANU_CASE_JOBS=$(SWEEP_JOBS) $(PYTHON) -m benches.sweep_record lo doc/records/lo_sweep.csv
+
+# ----------------------------------------------------------------------------
+# Model sweeps, sequencer and datasheet
+# ----------------------------------------------------------------------------
+
+SPECTRA_OUT     ?= build/spectra
+SPECTRA_CORNERS ?= typical,slow_cold,fast_hot
+RECORDS         := doc/records
+
+.PHONY: spectra flow logic-bench datasheet
+
+# The model's response against RF offset and its output against LO
+# frequency at every corner, recorded in doc/records.
+spectra: all
+	BHANU_CASE_JOBS=2 signoff sim model/spectra.toml spectra --corner $(SPECTRA_CORNERS) \
+		--samples 0 -j 3 --out $(SPECTRA_OUT)
+	$(PYTHON) -m model.spectra record $(SPECTRA_OUT) $(RECORDS) $(SPECTRA_CORNERS)
+
+# The window sequencer through the OpenROAD flow into build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+logic-bench:
+	mkdir -p build/logic_bench
+	SIGNOFF_DIR=build/logic_bench $(PYTHON) -m benches.logic_bench
+
+# Plots of the datasheet from the records in doc/records and the drawn core
+datasheet: layout-plot
+	$(PYTHON) benches/plots.py $(RECORDS) doc
+
+# ----------------------------------------------------------------------------
 # Layout of the core leaves
 # ----------------------------------------------------------------------------
 

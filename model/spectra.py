@@ -16,6 +16,7 @@ OFFSET_SPAN = 30e6
 OFFSET_STEP = 0.25e6
 RESPONSE    = "response.csv"
 LO_SWEEP    = "lo_sweep.csv"
+GM_CODES    = "gm_code.csv"
 
 
 def ideal_corner(corner):
@@ -53,6 +54,11 @@ def main():
         model_db = response(at_tone, offsets)
         ideal_db = response(ideal_corner(at_tone), offsets)
 
+        with open(Path(folder) / GM_CODES, "w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(["code", "gm_ms"])
+            writer.writerows([code, f"{1e3 * at_tone.gm[code]:.6g}"] for code in sorted(at_tone.gm))
+
         amplitude = mixer.tone_amplitude(runs.TONE_DBM)
         outputs = []
         for lo_hz in LO_POINTS:
@@ -85,7 +91,7 @@ def main():
 def record(runs_folder, out_folder, corners):
     """Gathers each corner's sweeps into one CSV per sweep, with a generated-file line."""
     runs_folder, out_folder = Path(runs_folder), Path(out_folder)
-    for name in (RESPONSE, LO_SWEEP):
+    for name in (RESPONSE, LO_SWEEP, GM_CODES):
         rows = []
         for corner in corners:
             path = runs_folder / "spec" / "spectra" / corner / name

@@ -296,3 +296,23 @@ def test_outside_signoff_the_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(blocks.BlockError):
         blocks.environment()
+
+
+# ------------------------------------------------------------------
+# Spectra
+# ------------------------------------------------------------------
+
+def test_flat_window_nulls_one_bin_off_and_ideal_window_sits_22_db_down():
+    from model import spectra
+    corner = flat_corner()
+    on, null = spectra.response(corner, [0.0, 1 / WINDOW])
+    assert on == pytest.approx(0.0, abs=1e-9) and null < -100
+    near, far = spectra.response(spectra.ideal_corner(corner), [10e6, -10e6])
+    assert near == pytest.approx(far, abs=1e-6)
+    assert -23.0 < near < -22.0
+
+
+def test_spectra_record_fails_on_a_missing_run(tmp_path):
+    from model import spectra
+    with pytest.raises(blocks.BlockError):
+        spectra.record(tmp_path / "runs", tmp_path, ["typical"])

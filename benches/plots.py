@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# plots.py    Datasheet curves from the recorded runs
+# ------------------------------------------------------------------
+
+import csv
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT   = Path(__file__).resolve().parent.parent
+TABLE  = ROOT / "logic" / "bhanu_coefficients.svh"
+STYLES = {"typical": ("tab:blue", "-"), "slow_cold": ("tab:green", "--"), "fast_hot": ("tab:red", ":")}
+SIZE   = (6.0, 3.6)
+DPI    = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_record(path, columns):
+    """Rows of a recorded CSV whose first line is its generated-file comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("#"):
+        raise PlotError(f"{path}: the first line does not name its generator")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    for column in columns:
+        if column not in rows[0]:
+            raise PlotError(f"{path}: column {column} is missing")
+    return rows
+
+
+def by_corner(rows, x, y):
+    curves = {}
+    for row in rows:
+        curves.setdefault(row["corner"], ([], []))
+        curves[row["corner"]][0].append(float(row[x]))
+        curves[row["corner"]][1].append(float(row[y]))
+    return curves
+
+
+def finish(figure, axes, path, xlabel, ylabel):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------
+# Curves
+# ------------------------------------------------------------------
+
+def lo_plot(records, out):
+    model = by_corner(read_record(records / "model_lo_sweep.csv", ["corner", "lo_hz", "on_mv"]),
+                      "lo_hz", "on_mv")
+    points = read_record(records / "lo_sweep.csv", ["lo_hz", "on_mv"])
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, (lo, output) in model.items():
+        color, line = STYLES.get(corner, ("black", "-"))
+        axes.plot([value / 1e9 for value in lo], output, color=color, linestyle=line, label=f"model, {corner}")
+    axes.plot([float(row["lo_hz"]) / 1e9 for row in points], [float(row["on_mv"]) for row in points],
+              "o", color="tab:blue", label="transistors, typical")
+    axes.axhline(25, color="black", linewidth=0.8, label="specification limit")
+    axes.set_ylim(bottom=0)
+    finish(figure, axes, out / "output_lo.png", "LO frequency (GHz)", "Output, -20 dBm tone (mV)")
+
+
+def offset_plot(records, out):
+    rows = read_record(records / "model_response.csv", ["corner", "offset_hz", "model_db", "ideal_db"])
+    model = by_corner(rows, "offset_hz", "model_db")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, (offset, response) in model.items():
+        color, line = STYLES.get(corner, ("black", "-"))
+        axes.plot([value / 1e6 for value in offset], response, color=color, linestyle=line, label=f"model, {corner}")
+    typical = [row for row in rows if row["corner"] == "typical"] or rows
+    axes.plot([float(row["offset_hz"]) / 1e6 for row in typical], [float(row["ideal_db"]) for row in typical],
+              color="gray", linewidth=0.8, label="ideal window")
+    axes.axhline(-19, color="black", linewidth=0.8, label="specification limit at 10 MHz")
+    axes.set_ylim(-60, 3)
+    finish(figure, axes, out / "response_offset.png", "RF offset from the LO (MHz)", "Response (dB)")
+
+
+def gm_plot(records, out):
+    import re
+    entries = re.findall(r"5'd(\d+)\s*:\s*coefficient\s*=\s*5'd(\d+)", TABLE.read_text())
+    table = [int(code) for _, code in sorted(entries, key=lambda entry: int(entry[0]))]
+    if len(table) != 32:
+        raise PlotError(f"{TABLE}: expected 32 entries")
+    gm = by_corner(read_record(records / "model_gm_code.csv", ["corner", "code", "gm_ms"]), "code", "gm_ms")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, (codes, values) in gm.items():
+        lookup = dict(zip(codes, values))
+        color, line = STYLES.get(corner, ("black", "-"))
+        axes.step(range(32), [lookup[float(code)] for code in table], where="mid", color=color,
+                  linestyle=line, label=f"gm, {corner}")
+    peak = max(dict(zip(*gm["typical"])).values()) if "typical" in gm else 1.0
+    ideal = [peak * (0.75 - 0.25 * math.cos(2 * math.pi * (cycle + 0.5) / 32)) / 0.9988 for cycle in range(32)]
+    axes.plot(range(32), ideal, color="gray", linewidth=0.8, label="0.75 - 0.25 cos, typical peak")
+    axes.set_ylim(bottom=0)
+    finish(figure, axes, out / "gm_window.png", "Window cycle", "Pair gm (mS)")
+
+
+def ripple_plot(records, out):
+    rows = read_record(records / "ripple_sweep.csv", ["ripple_hz", "psr_mv"])
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.loglog([float(row["ripple_hz"]) / 1e6 for row in rows], [float(row["psr_mv"]) for row in rows],
+                "o-", color="tab:blue", label="transistors, typical, 2.4 GHz LO")
+    axes.axhline(3, color="black", linewidth=0.8, label="specification limit (at 50 MHz)")
+    finish(figure, axes, out / "supply_ripple.png", "Supply ripple frequency (MHz), 30 mV peak",
+           "Output change (mV)")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: plots.py RECORDS_FOLDER OUT_FOLDER", file=sys.stderr)
+        return 2
+    records, out = Path(arguments[0]), Path(arguments[1])
+    try:
+        for plot in (lo_plot, offset_plot, gm_plot, ripple_plot):
+            plot(records, out)
+    except (PlotError, KeyError, ValueError) as problem:
+        print(f"plots: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
