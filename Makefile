@@ -262,7 +262,7 @@ logic-bench:
 
 # Plots of the datasheet from the records in doc/records and the drawn core
 datasheet: layout-plot
-	$(PYTHON) benches/plots.py $(RECORDS) doc
+	$(PYTHON) -m benches.plots $(RECORDS) doc
 
 # ----------------------------------------------------------------------------
 # Layout of the core leaves

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------
 # plots.py    Datasheet curves from the recorded runs
 # ------------------------------------------------------------------
@@ -13,8 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-ROOT   = Path(__file__).resolve().parent.parent
-TABLE  = ROOT / "logic" / "bhanu_coefficients.svh"
+from model import blocks
+
 STYLES = {"typical": ("tab:blue", "-"), "slow_cold": ("tab:green", "--"), "fast_hot": ("tab:red", ":")}
 SIZE   = (6.0, 3.6)
 DPI    = 100
@@ -95,11 +94,7 @@ def offset_plot(records, out):
 
 
 def gm_plot(records, out):
-    import re
-    entries = re.findall(r"5'd(\d+)\s*:\s*coefficient\s*=\s*5'd(\d+)", TABLE.read_text())
-    table = [int(code) for _, code in sorted(entries, key=lambda entry: int(entry[0]))]
-    if len(table) != 32:
-        raise PlotError(f"{TABLE}: expected 32 entries")
+    table = blocks.read_table()
     gm = by_corner(read_record(records / "model_gm_code.csv", ["corner", "code", "gm_ms"]), "code", "gm_ms")
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, (codes, values) in gm.items():
@@ -126,13 +121,13 @@ def ripple_plot(records, out):
 
 def main(arguments):
     if len(arguments) != 2:
-        print("usage: plots.py RECORDS_FOLDER OUT_FOLDER", file=sys.stderr)
+        print("usage: python3 -m benches.plots RECORDS_FOLDER OUT_FOLDER", file=sys.stderr)
         return 2
     records, out = Path(arguments[0]), Path(arguments[1])
     try:
         for plot in (lo_plot, offset_plot, gm_plot, ripple_plot):
             plot(records, out)
-    except (PlotError, KeyError, ValueError) as problem:
+    except (PlotError, blocks.BlockError, KeyError, ValueError) as problem:
         print(f"plots: {problem}", file=sys.stderr)
         return 1
     return 0
