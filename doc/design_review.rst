@@ -110,7 +110,12 @@ schematic. The gain budget of R8 carries the measured values.
 the last CI run at the tone cases' 20 ps bound, and a zero case about 34 s
 at its 30 ps bound (extracted core, 33,100 Newton iterations for the zero
 bench's quiet case at typical). The CI wall time and CPU time are in the
-README.
+README. The model's comparison runs inside the tone bench: its block runs
+(gm at every code, seven short conversion transients of 20 LO periods, the
+load, leak and follower runs) add about a minute and a half of CPU to each
+corner, against eight whole-frame transients. The model bench runs the same
+block runs with the transfer sweeps and .noise, and the planted fault aimed
+at it reruns only that bench.
 
 **R4.** The supply figure's tests in ``tests/test_measure.py`` give 0.3 mV
 for a 0.3 mV step at 0 degrees and none at 90, and 0.5 mV for 0.3 and
@@ -140,6 +145,12 @@ normal and halved, comparing the statistics that the rows judge: the
 offset's 3 sigma limits moved by 0.58% and 0.48%, the largest ripple figure
 by 0.00% and the largest start distance by 0.23%. A 40 ps bound moved the
 largest offset sample by 1.5% and was not taken.
+
+The model's conversion runs are transients too. ``make convergence
+CONVERGENCE_BENCHES=model CONVERGENCE_SAMPLED=`` ran the model bench at
+typical again with the conversion runs' step (a hundredth of the LO period)
+and reltol halved: the largest change of any figure was 0.022%. A run with
+10 LO periods in place of 20 moved the conversion by 0.3%.
 
 **R7.** Every bench prints ``start_mv``, the larger distance of the two
 loads from VDD as the window opens. In the last CI run it was 2.1 to

@@ -1,0 +1,371 @@
+.. --------------------------------------------------------------------------
+.. datasheet.rst   Bhanu windowed integrating mixer
+.. --------------------------------------------------------------------------
+
+Bhanu: raised-cosine-windowed integrating mixer
+===============================================
+
+1 Description
+-------------
+
+Bhanu returns the in-phase short-time Fourier component of a differential RF
+input at the LO frequency (0.05 to 2.5 GHz) as one held differential voltage
+per window, on IHP SG13G2 with sg13_lv devices and a 1.2 V supply that may
+be shared with digital logic. The window (0.75 - 0.25 cos) is applied to the
+transconductance of a folded PMOS pair. A 31-unit thermometer DAC, stepped
+through a coefficient table by the window sequencer, drives a filtering
+current mirror whose output is the pair's tail. The pair's drains fold into
+the sources of an NMOS switching quad, whose capacitive loads integrate the
+product of the RF current and the LO. PMOS switches return both loads to VDD
+between windows, and NMOS source followers drive the IF port.
+
+::
+
+  rf_p,rf_n -> rf_term -> gm pair -> fold nodes -> quad -> out_p,out_n -> buffer -> if_p,if_n
+                            ^ tail      ^ fold sinks   ^ lo_p,lo_n   ^ caps, reset
+  clk,rst_n,sel -> sequencer -> drivers -> dac -> filter -> tail mirror
+  ibias -> bias (DAC units, fold sinks, buffer, RF common mode)
+
+The technique follows the folded integrating mixer of "A 1.55mW Mixed-Signal
+Integrating Mixer for Direct Spectrum Estimation in 0.13 um CMOS" (sections
+III and IV), with the fold made directly at the quad's sources.
+
+Every figure below names its run and its view. The views are:
+
+- extracted core: the tail mirror, pair, fold sinks, quad and reset switches
+  from their drawn layouts, extracted by Magic (capacitance only), with the
+  DAC, filter, loads, buffer, bias, termination and drivers from their
+  schematics. The sign-off reads a row on this view as met on the schematic,
+  because blocks outside the core are not drawn.
+- model: the Python model of section 5, whose parameters come from block
+  runs of the same corner on the same netlists.
+- RTL and flow: the sequencer in Icarus, and routed by the OpenROAD flow.
+
+The sign-off run is ``signoff run signoff/bhanu.toml`` in the last CI run of
+``.ci/run`` on a clean clone, named "CI" below. Its CPU time is recorded in
+the README.
+
+2 Pins
+------
+
+The IP has the following pins.
+
+=========== ========= ================================================================
+Pin         Direction Description
+=========== ========= ================================================================
+VDD, VSS    supply    1.08 to 1.32 V, may be shared with digital logic
+rf_p, rf_n  input     RF, 50 ohm differential rppd termination on chip, common mode set
+                      inside
+lo_p, lo_n  input     LO square wave, 0.05 to 2.5 GHz, 0 V and 0.9 V, 40 ps edges, 50 ohm
+                      source
+clk         input     window clock, 32 times the detection bandwidth, 0 V to VDD
+rst_n       input     frame control, low for 40 cycles (reset), high for 40 (window and
+                      hold), changes on the falling clk edge
+sel1, sel0  input     number of 50 pF loads per side minus one, read during reset
+ibias       input     10 uA sunk into the IP
+if_p, if_n  output    held differential output, for 2 pF per side
+=========== ========= ================================================================
+
+3 Frame timing and bandwidth modes
+----------------------------------
+
+Each frame has a 32-cycle window, an 8-cycle hold with the tail off and a
+40-cycle reset. While rst_n is low the loads are held at VDD, the counter is
+cleared, sel is registered and the DAC holds the table's first code with the
+tail on. After rst_n rises the DAC steps through the 32 codes, one a cycle,
+and the held value is read in the hold. The window clock sets the detection
+bandwidth and sel sets the loads to match, so the gain is the same in every
+mode.
+
+The four modes are listed below.
+
+=== ========= ========= ======= ======== ======== ==============
+sel Bandwidth clk       Window  Hold     Reset    Loads per side
+=== ========= ========= ======= ======== ======== ==============
+0   4 MHz     128 MHz   250 ns  62.5 ns  312.5 ns 50 pF
+1   2 MHz     64 MHz    500 ns  125 ns   625 ns   100 pF
+2   1.333 MHz 42.67 MHz 750 ns  187.5 ns 937.5 ns 150 pF
+3   1 MHz     32 MHz    1 us    250 ns   1.25 us  200 pF
+=== ========= ========= ======= ======== ======== ==============
+
+4 Results
+---------
+
+The rows of the specification are held at the three sign-off corners
+(typical: tt, 1.2 V, 27 C; slow_cold: ss with wcs passives, 1.08 V, -20 C;
+fast_hot: ff with bcs passives, 1.32 V, 85 C), at a 2.4 GHz LO, sel 0 and a
+4 MHz window unless the row names another. On-frequency figures take the
+largest output of four RF phases 45 degrees apart, and the off-frequency
+figure the largest of four start phases. The results are listed below, each
+the worst over the corners named.
+
+===================================== ==================================== =============== ============ ================ =====================
+Row                                   Figure                               Limit           Corners      View             Result
+===================================== ==================================== =============== ============ ================ =====================
+function_typical (band)               36.73 mV at 2.5 GHz                  at least 25 mV  typical      extracted core   met
+function (band, 0.05 and 2.5 GHz)     32.56 mV (fast_hot, 2.5 GHz)         at least 25 mV  every        extracted core   met
+gain (tone)                           33.52 mV (fast_hot)                  at least 25 mV  every        extracted core   met
+rejection (tone, 10 MHz off)          21.88 dB (slow_cold)                 at least 19 dB  every        extracted core   met
+supply_rejection (zero)               7.3e-4 mV (slow_cold)                at most 3 mV    every        extracted core   met
+supply_rejection_mismatch (zero)      0.140 mV (worst of 20 samples)       at most 3 mV    typical      extracted core   met
+offset (zero, 3 sigma)                -6.9 to +9.4 mV                      within 12 mV    typical      extracted core   met
+dynamic_range (model)                 66.91 dB (fast_hot)                  at least 44 dB  every        model            met
+power (frame)                         0.448 mW                             at most 1.5 mW  typical      extracted core   met
+model_agreement (tone)                -1.12% (fast_hot)                    within 10%      every        model            met
+dynamic_range_1mhz (model, stretch)   72.25 dB (fast_hot)                  at least 50 dB  every        model            met
+compression (p1db, stretch)           -9.58 dBm (slow_cold)                at least -12    every        extracted core   met
+logic_bench                           0 failures                           0               one          RTL              met
+logic_reset                           0 unknown output bits                0               one          RTL              met
+logic_setup_slack                     1.329 ns (slow Liberty corner)       at least 0      slow, fast   flow             met
+logic_hold_slack                      0.182 ns (fast Liberty corner)       at least 0      slow, fast   flow             met
+logic_route                           0 violations                         0               one          flow             met
+modes_output (own row)                46.88 mV (fast_hot, 50 MHz)          at least 25 mV  every        extracted core   met
+modes_agreement (own row)             +0.53% (typical, 50 MHz)             within 10%      every        extracted core   met
+===================================== ==================================== =============== ============ ================ =====================
+
+Every figure comes from the CI sign-off run. The planted faults of the same
+run were each caught: the reset switches on the hold line (function_typical),
+the quad's gates both on lo_p (dynamic_range, 2.4 to 4.1 dB), a 31-cycle
+window in the sequencer (logic_bench, 46 failures) and a pair dummy on the
+input in the drawn pair (LVS). The sign-off prints each
+transistor row as met on the schematic, because the blocks outside the core
+are schematics. The compression search of the p1db bench stops at -8 dBm, and
+at typical and fast_hot the gain had not fallen 1 dB there. The same run gave
+these figures at each corner.
+
+========================================== ========== ========== ==========
+Figure (bench, view)                       typical    slow_cold  fast_hot
+========================================== ========== ========== ==========
+Output, 50 MHz LO (band, extracted core)   65.1 mV    66.0 mV    64.3 mV
+Output, 2.5 GHz LO (band, extracted core)  36.7 mV    40.7 mV    32.6 mV
+Output, 2.4 GHz LO (tone, extracted core)  37.8 mV    41.0 mV    33.5 mV
+Output 10 MHz off (tone, extracted core)   2.93 mV    3.30 mV    2.49 mV
+Rejection (tone, extracted core)           22.2 dB    21.9 dB    22.6 dB
+Supply figure, 50 MHz ripple (zero)        6.6e-4 mV  7.3e-4 mV   6.6e-4 mV
+Dynamic range, 4 MHz (model)               67.83 dB   67.94 dB   66.91 dB
+Dynamic range, 1 MHz (model)               73.21 dB   73.32 dB   72.25 dB
+========================================== ========== ========== ==========
+
+A supply ripple near the LO frequency mixes into the window's band. At
+typical (``make ripple-sweep``, extracted core) the figure is 1.3e-3 mV or
+less from 1 MHz to 2 GHz, 0.030 mV at 2.39 GHz and 0.309 mV at 2.4 GHz, the
+LO frequency itself, still a tenth of the 3 mV limit.
+
+5 Model
+-------
+
+5.1 Equations
+~~~~~~~~~~~~~
+
+The model (``model/``) computes the held IF voltage as the leaky integral of
+the window's quad current on the load capacitance:
+
+  v = a_sf / C  Re{ sum_k c(code_k) A e^(j phi) integral over cycle k of
+  e^(j 2 pi df t) e^(-(T_end - t)/tau) dt } + V_os
+
+where c(code) is the complex quad current per volt of RF amplitude at the
+tail code of cycle k, A the source's open-circuit amplitude, phi the RF
+phase, df the tone's offset from the LO, tau = C / g_leak the loads' leak
+time constant, a_sf the follower gain and V_os the follower's offset. The
+block runs of each corner give:
+
+================= ==================================================================
+Parameter         Block run
+================= ==================================================================
+gm(code)          pair gm at all 32 codes, .ac with the quad and loads in place
+c(code)           mean differential quad current over 20 LO periods for RF phases of 0
+                  and 90 degrees, LO switching, loads pinned, at the window's edge code,
+                  the code a quarter in and the peak code; other codes take the share
+                  c/gm interpolated in gm
+g_leak            the same run with no RF and the loads split by 40 mV
+C                 load capacitance per side from .ac, differential drive, at each sel
+a_sf, V_os        follower at the end-of-window level
+transfer law      pair current against a DC differential input at every table code, and
+                  the quad's common-mode current
+noise             .noise of the core (current at the loads) and of the buffer
+================= ==================================================================
+
+5.2 Agreement
+~~~~~~~~~~~~~
+
+The tone bench runs the model's block runs beside its transients and prints
+the model's on-frequency output against the transistors' (model_agreement,
+limit within 10%).
+
+The figures of the CI run are below (largest output over the four RF
+phases, 2.4 GHz LO).
+
+=========== ================== ============= ==========
+Corner      Transistors (tone) Model         Error
+=========== ================== ============= ==========
+typical     37.82 mV           37.53 mV      -0.75%
+slow_cold   41.01 mV           40.67 mV      -0.81%
+fast_hot    33.52 mV           33.15 mV      -1.12%
+=========== ================== ============= ==========
+
+``make convergence CONVERGENCE_BENCHES=model`` ran the model bench at
+typical with the conversion runs' step and reltol halved: the largest change
+of any figure was 0.022%. Over the LO range the model stays within 3% of the
+transistor points at typical (section 9). The model's rejection of a tone
+10 MHz off the LO (``make spectra``) is 22.33, 21.91 and 22.68 dB at
+typical, slow_cold and fast_hot, against 22.2, 21.9 and 22.6 dB in the tone
+bench.
+
+5.3 Noise estimate and dynamic range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every noise figure here is an estimate from block .noise runs.
+The core's differential current noise at the loads is taken at the window's
+edge, quarter and peak codes with lo_p high. A square-wave LO folds each odd
+harmonic n of the LO to baseband with weight 8/(pi n)^2, and the folded
+density is integrated over the window with the leak. The buffer's output
+noise is averaged over the one-cycle read-out, and the reset switches leave
+kT/C on each load. The termination's rppd resistors were checked to make
+noise in the same run (the gate noise must match 25 ohm within 15%).
+
+The dynamic range runs from the model's 1 dB compression input down to the
+input whose output equals the rms noise. The compression comes from the
+large-signal law: the pair's DC transfer curve at each code, switched by the
+LO, with each side of the quad unable to carry less than zero current.
+
+The estimates of the CI run's model bench are below (rms at the IF port).
+
+================================ ========== ========== ==========
+Figure (model, estimate)         typical    slow_cold  fast_hot
+================================ ========== ========== ==========
+Window noise, 4 MHz              35.1 uV    30.2 uV    40.1 uV
+Buffer noise, 4 MHz              40.1 uV    35.3 uV    45.9 uV
+Reset kT/C, 4 MHz                10.9 uV    9.6 uV     12.6 uV
+Total noise, 4 MHz               54.4 uV    47.4 uV    62.2 uV
+Noise floor (input), 4 MHz       -76.8 dBm  -78.7 dBm  -74.5 dBm
+1 dB compression input           -8.9 dBm   -10.7 dBm  -7.6 dBm
+Dynamic range, 4 MHz             67.8 dB    67.9 dB    66.9 dB
+Total noise, 1 MHz               29.9 uV    26.1 uV    34.3 uV
+Noise floor (input), 1 MHz       -82.1 dBm  -84.0 dBm  -79.9 dBm
+Dynamic range, 1 MHz             73.2 dB    73.3 dB    72.3 dB
+================================ ========== ========== ==========
+
+The input powers are the available power of the 50 ohm source. The model's
+compression input at slow_cold (-10.7 dBm) lies 1.1 dB under the p1db
+bench's -9.58 dBm on transistors, and at the other corners both are above
+-8 dBm, so the model's law is the more cautious one. At 1 MHz the window is
+four times longer on four times the load, which halves the window's noise
+and the reset noise, and the buffer noise falls because the read-out cycle
+is four times longer.
+
+6 Power
+-------
+
+The supply power over one whole 80-cycle frame at a 50% reset duty (frame
+bench, typical, 2.4 GHz LO, -20 dBm tone at 45 degrees, CI run) is
+0.448 mW, against the specification's 1.5 mW. It holds the DAC, the tail
+and sink feed, the fold sinks, the buffer, the bias and the 36 driver
+inverters on VDD. The sequencer's own power is listed apart in section 8.
+
+7 Area
+------
+
+The areas below come from the drawn leaves (CI run of each leaf's
+configuration), from the flow, and from ``make mim-area``, which sums the
+cap_cmim area of the netlist.
+
+========================================== ============== ==================================
+Part                                       Area           Source
+========================================== ============== ==================================
+tail mirror (drawn)                        1,207 um2      leaf layout
+pair (drawn)                               223 um2        leaf layout
+fold sinks (drawn)                         1,101 um2      leaf layout
+quad (drawn)                               309 um2        leaf layout
+reset switches (drawn)                     279 um2        leaf layout
+drawn core, five leaves                    3,119 um2      sum of the leaves
+sequencer core                             9,435 um2      flow (3,059 um2 of cells)
+MIM of the whole IP                        274,928 um2    make mim-area
+whole IP, estimate                         about 0.29 mm2 MIM, core and sequencer, no routing
+========================================== ============== ==================================
+
+The MIM total is 1.573 times the kit's recommended total per chip of
+174,800 um2 (rule MIM.gR). The specification's four 50 pF loads per side
+take 270,000 um2 of it (48 devices of 75 x 75 um, rule MIM.g). The whole
+IP is not drawn, so its area is an estimate that leaves out the DAC, filter,
+bias, buffer and drivers' devices and all routing.
+
+8 Window sequencer
+------------------
+
+The sequencer is SystemVerilog (``logic/``): a 5-bit counter, a hold flag,
+the generated coefficient table and a binary-to-thermometer encoder. A
+self-checking testbench in Icarus runs it against a reference model through
+every sel, a reset inside the window and the hold, a sel change outside
+reset (which must not be taken) and a stopped clock, and a reset test starts
+it from unknown and random register values. The flow script (``flow/``)
+takes it through the kit's OpenROAD flow at 128 MHz with the slow and fast
+Liberty corners and a 5% derate.
+
+The sequencer's figures are below.
+
+==================================== ========================== ==========
+Figure                               Value                      Source
+==================================== ========================== ==========
+Self-checking bench                  0 failures                 CI run
+Reset test, unknown output bits      0 (Icarus X start and 32   CI run
+                                     random starts)
+Setup slack, 128 MHz, 5% derate      1.329 ns (slow corner)     CI run
+Hold slack, 5% derate                0.182 ns (fast corner)     CI run
+Detailed-routing violations          0                          CI run
+Standard cells                       235 (24 flip-flops)        flow
+Power at 128 MHz, vectorless         0.186 to 0.279 mW          flow, slow and fast
+==================================== ========================== ==========
+
+The flow's power is OpenSTA's estimate with its default switching activity.
+
+9 Curves
+--------
+
+The curves are made by ``make datasheet`` from the records in
+``doc/records``, which ``make spectra``, ``make lo-sweep`` and ``make
+ripple-sweep`` write.
+
+.. figure:: output_lo.png
+
+   Output for a -20 dBm on-frequency tone against LO frequency: transistor
+   points at typical (``make lo-sweep``, extracted core) and the model at
+   each corner (``make spectra``).
+
+.. figure:: response_offset.png
+
+   Response against the RF tone's offset from a 2.4 GHz LO, largest of four
+   start phases, model at each corner against the ideal window
+   (``make spectra``).
+
+.. figure:: gm_window.png
+
+   Pair gm over the window's 32 cycles, from each corner's gm against tail
+   code (block run of ``make spectra``, extracted core) and the coefficient
+   table, against the ideal 0.75 - 0.25 cos.
+
+.. figure:: supply_ripple.png
+
+   Output change for a 30 mV peak supply ripple against its frequency, up
+   to the 2.4 GHz LO, no RF input, transistors at typical
+   (``make ripple-sweep``, extracted core).
+
+.. figure:: core_layout.png
+
+   The drawn core leaves (``make layout-plot``).
+
+10 Not measured
+---------------
+
+The following were not measured.
+
+- The whole IP is not drawn. Only the five core leaves are laid out and
+  extracted, one by one, and the wiring between them is not drawn, so every
+  transistor figure is read on the extracted leaves joined by ideal wires.
+  The extracted devices lack their gate-to-contact capacitance (the
+  sign-off's extraction sets pre_layout=0).
+- Noise in a transient: every noise figure is an estimate from .noise.
+- Supply rejection above 50 MHz and the output against LO frequency at
+  slow_cold and fast_hot on transistors: the sweeps ran at typical only.
+- Compression on transistors beyond -8 dBm: the p1db bench stops there.
+- Mismatch was run at typical over 20 samples only.

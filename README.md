@@ -27,8 +27,15 @@ The figures come from the last sign-off run of `.ci/run` on a clean clone
 the row names another), and each is the worst over the corners named. The
 core (tail mirror, pair, fold, quad and reset) is simulated from its
 extracted layout (capacitance only), and the DAC, filter, loads, buffer and
-drivers from their schematics; this is the view named "extracted core". A
-row marked pending stands in `signoff/pending` with its reason.
+drivers from their schematics; this is the view named "extracted core".
+While the blocks outside the core are schematics, the sign-off prints every
+transistor row as "met on the schematic". The model's rows use the model of
+`model/`, whose parameters come from block runs of the same corner on the
+same netlists, and its noise is an estimate from block .noise runs. The
+logic rows come from the sequencer's RTL in Icarus and from the OpenROAD
+flow. A row marked pending stands in `signoff/pending` with its reason. The
+datasheet (`doc/datasheet.rst`) holds the same results with the model's
+noise estimate, power, area and curves.
 
 | Row                       | Figure                                   | Limit             | Corner                | View           | Bench  | Result                      |
 |---------------------------|------------------------------------------|-------------------|-----------------------|----------------|--------|-----------------------------|
@@ -40,11 +47,15 @@ row marked pending stands in `signoff/pending` with its reason.
 | supply_rejection_mismatch | 0.140 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples   | extracted core | zero   | met                         |
 | offset                    | 9.44 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples   | extracted core | zero   | met                         |
 | power                     | 0.448 mW                                 | <= 1.5 mW         | typical               | extracted core | frame  | met                         |
-| dynamic_range             | not measured                             | >= 44 dB          | every corner          | model          | model  | pending, model not built    |
-| model_agreement           | not measured                             | within 10%        | every corner          | model          | tone   | pending, model not built    |
-| dynamic_range_1mhz        | not measured                             | >= 50 dB          | every corner          | model          | model  | stretch, model not built    |
+| dynamic_range             | 66.91 dB (fast_hot)                      | >= 44 dB          | every corner          | model          | model  | met                         |
+| model_agreement           | -1.12% (fast_hot)                        | within 10%        | every corner          | model          | tone   | met                         |
+| dynamic_range_1mhz        | 72.25 dB (fast_hot)                      | >= 50 dB          | every corner          | model          | model  | stretch, met                |
 | compression               | -9.58 dBm (slow_cold)                    | >= -12 dBm        | every corner          | extracted core | p1db   | stretch, met                |
-| logic rows (5)            | not measured                             | see limits        | typical               | RTL, flow      | logic  | pending, not built          |
+| logic_bench               | 0 failures                               | 0                 | one run               | RTL            | logic  | met                         |
+| logic_reset               | 0 unknown output bits                    | 0                 | one run               | RTL            | logic  | met                         |
+| logic_setup_slack         | 1.329 ns (slow Liberty corner)           | >= 0 ns           | slow and fast, 5% derate | flow        | flow   | met                         |
+| logic_hold_slack          | 0.182 ns (fast Liberty corner)           | >= 0 ns           | slow and fast, 5% derate | flow        | flow   | met                         |
+| logic_route               | 0 violations                             | 0                 | one run               | flow           | flow   | met                         |
 | modes_output (own)        | 46.88 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner          | extracted core | modes  | met                         |
 | modes_agreement (own)     | +0.53% (typical, 50 MHz LO)              | within 10%        | every corner          | extracted core | modes  | met                         |
 
@@ -73,6 +84,9 @@ The same run gave these figures at each corner.
 | Rejection (tone)                       | 22.2 dB   | 21.9 dB   | 22.6 dB   |
 | Input 1 dB compression (p1db)          | above -8 dBm | -9.6 dBm | above -8 dBm |
 | Loads under VDD as the window opens    | 3.0 mV    | 3.7 mV    | 2.5 mV    |
+| Model's on-frequency output (tone)     | 37.53 mV  | 40.67 mV  | 33.15 mV  |
+| Dynamic range, 4 MHz (model)           | 67.83 dB  | 67.94 dB  | 66.91 dB  |
+| Noise estimate at the IF port (model)  | 54.4 uV   | 47.4 uV   | 62.2 uV   |
 
 The compression search stops at -8 dBm, so "above -8 dBm" means that the gain
 had not fallen 1 dB there. The frame bench, which starts with a whole 40-cycle
@@ -83,11 +97,12 @@ reset and holds for the frame's 8 cycles, held -37.73 mV for the tone case of
 ## 2 Set-up
 
 The tools come with the machine: ngspice 45, xschem, Icarus Verilog, Magic,
-the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off
-command. `make layout-plot` also needs the klayout Python module of
-`$PYTHON_EXE`.
+OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, the IHP
+SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command.
+`make layout-plot` also needs the klayout Python module of `$PYTHON_EXE`.
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF
-OPEN` and `SIGNOFF FAIL` do not. Python needs numpy and pytest.
+OPEN` and `SIGNOFF FAIL` do not. Python needs numpy, scipy and pytest, and
+`make datasheet` needs matplotlib.
 
 The main job, the on-frequency and off-frequency tone at the typical corner:
 
@@ -119,53 +134,59 @@ in the design review.
 | `make layout-plot` | the drawn core as `doc/core_layout.png`                              |
 | `make modes-ghz`   | sel 0 and sel 3 at a 2.4 GHz LO, typical                             |
 | `make crossings`   | the shortest benches at the four crossing corners                    |
+| `make spectra`     | the model's response against RF offset and output against LO frequency at every corner, into `doc/records` |
+| `make lo-sweep`    | on-frequency output against LO frequency on transistors at typical, into `doc/records` |
+| `make ripple-sweep` | supply-ripple figure against ripple frequency on transistors at typical, into `doc/records` |
+| `make datasheet`   | the datasheet's plots from `doc/records` and the drawn core          |
+| `make flow`        | the sequencer through the OpenROAD flow into `build/flow`            |
+| `make logic-bench` | the sequencer's self-checking bench and reset test                   |
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 90.6
-CPU-minutes (user plus system, from `time bash .ci/run`) and 14.9 minutes of
-wall time on a machine with 8 cores, within the budget of 150 CPU-minutes
-that a CI machine with 2 cores and 120 minutes needs. Two earlier runs of
-the same benches that day, which differed only in their docs, the
-Makefile's convergence recipe and the pending list printed at the end, took
-119.4 and 91.6 CPU-minutes. The benches' share of the last run, summed from the CPU time of
-each ngspice case (`cpu.txt` in each run folder), is listed below. One whole-frame transient at a 2.4 GHz LO
-took about 48 s at the tone cases' 20 ps step bound, a zero case about 34 s
-at its 30 ps bound, and one at a 50 MHz LO about 10 s.
+The whole `.ci/run` on a clean clone with an empty HOME took 100.4
+CPU-minutes (user plus system, 5952 s and 72 s, from `/usr/bin/time -v bash
+.ci/run`) and 16.1 minutes of wall time on a machine with 8 cores, within
+the budget of 150 CPU-minutes that a CI machine with 2 cores and 120 minutes
+needs. The benches' share of that run, summed from the CPU time of each
+ngspice case (`cpu.txt` in each run folder), is listed below. One
+whole-frame transient at a 2.4 GHz LO took about 48 s at the tone cases'
+20 ps step bound, a zero case about 34 s at its 30 ps bound, and one at a
+50 MHz LO about 10 s.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 39.6        |
-| tone                                         | 3    | 24         | 19.2        |
+| zero (3 corners and 20 samples)              | 23   | 69         | 40.1        |
+| tone (transients only)                       | 3    | 24         | 19.4        |
 | band (2 LO frequencies)                      | 6    | 24         | 11.4        |
-| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.6         |
-| p1db                                         | 3    | 9          | 7.5         |
-| modes                                        | 3    | 12         | 4.3         |
-| frame                                        | 1    | 1          | 2.8         |
-| five leaf configurations, pytest, netlists, layout and sequencer build |  |  | about 2 |
+| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.8         |
+| p1db                                         | 3    | 9          | 7.2         |
+| modes                                        | 3    | 12         | 4.2         |
+| frame                                        | 1    | 1          | 2.7         |
+| the rest (below)                             |      |            | 11.6        |
 
-Two changes to the case decks brought the run under the budget (see the
-failure note on the extracted core's run time). ngspice lowers the
-truncation tolerance to 1 in a deck with XSPICE devices, which rejected a
-step or two at every LO edge; the decks set it back to 7 (`xtrtol`), which
-cut the Newton iterations of a zero case from 58,200 to 46,450. The zero
-bench, which has no RF tone, then went to a 30 ps step bound, 33,100
-iterations a case. Both stand on `make convergence` (see the design
-review). The CPU time of the same work moves with this machine's load: a
-60 ns scratch copy of the zero bench's quiet case took 11.1 s of CPU in the
-morning and 12.1, 13.6 and 17.6 s in three runs one after another about an
-hour later, and the CI run with the first change alone took 150.4
-CPU-minutes at such a time. The three runs with both changes, 119.4, 91.6
-and 90.6 CPU-minutes, did the same work.
+The rest is not timed one by one in the CI run. It holds the model's block
+runs in the tone bench (3 corners), the model bench (3 corners) and the
+planted model fault (the model bench again at 3 corners), each about a
+minute and a half of CPU a corner in runs by hand; the OpenROAD flow (about
+1.8 CPU-minutes in runs by hand); the logic bench and its planted fault
+(seconds); the five leaf configurations; pytest; and the netlists, layout
+and sequencer build.
+
+The previous CI run, before the model, logic and flow benches were added,
+took 90.6 CPU-minutes for the same transient benches. The CPU time of the
+same work moves with this machine's load by up to 10% (see the failure note
+on the extracted core's run time).
 
 ## 4 Layout of the repository
 
 | Folder   | Contents                                                              |
 |----------|-----------------------------------------------------------------------|
 | design   | xschem leaves, `core.spice` and `bhanu.spice` above them              |
-| logic    | window sequencer, co-simulation wrapper, coefficient table and its generator |
+| logic    | window sequencer, co-simulation wrapper, coefficient table and its generator, testbenches (`logic/tb`) |
+| model    | the error-and-noise model, its block-run decks and its sweeps         |
+| flow     | the sequencer's OpenROAD flow script, configuration and constraints   |
 | benches  | bench stimulus, the case runner, the measurements, the block runs and the leaf benches |
 | layout   | Magic script of the core leaves, their corners, and the plot script   |
 | signoff  | sign-off configurations (whole IP and each drawn leaf), the locked limits and the pending list |
 | tests    | pytest tests, test inputs (cases) and planted faults (faults)         |
-| doc      | design review, failure notes, bandwidth modes, crossings and the core plot |
+| doc      | datasheet and its plots, recorded sweeps (`doc/records`), design review, failure notes, bandwidth modes and crossings |
