@@ -143,8 +143,8 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 100.4
-CPU-minutes (user plus system, 5952 s and 72 s, from `/usr/bin/time -v bash
+The whole `.ci/run` on a clean clone with an empty HOME took 101.3
+CPU-minutes (user plus system, 6005 s and 72 s, from `/usr/bin/time -v bash
 .ci/run`) and 16.1 minutes of wall time on a machine with 8 cores, within
 the budget of 150 CPU-minutes that a CI machine with 2 cores and 120 minutes
 needs. The benches' share of that run, summed from the CPU time of each
@@ -155,14 +155,14 @@ whole-frame transient at a 2.4 GHz LO took about 48 s at the tone cases'
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 40.1        |
-| tone (transients only)                       | 3    | 24         | 19.4        |
-| band (2 LO frequencies)                      | 6    | 24         | 11.4        |
-| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.8         |
-| p1db                                         | 3    | 9          | 7.2         |
-| modes                                        | 3    | 12         | 4.2         |
+| zero (3 corners and 20 samples)              | 23   | 69         | 40.4        |
+| tone (transients only)                       | 3    | 24         | 19.6        |
+| band (2 LO frequencies)                      | 6    | 24         | 11.3        |
+| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.7         |
+| p1db                                         | 3    | 9          | 7.5         |
+| modes                                        | 3    | 12         | 4.6         |
 | frame                                        | 1    | 1          | 2.7         |
-| the rest (below)                             |      |            | 11.6        |
+| the rest (below)                             |      |            | 11.5        |
 
 The rest is not timed one by one in the CI run. It holds the model's block
 runs in the tone bench (3 corners), the model bench (3 corners) and the
@@ -172,8 +172,9 @@ minute and a half of CPU a corner in runs by hand; the OpenROAD flow (about
 (seconds); the five leaf configurations; pytest; and the netlists, layout
 and sequencer build.
 
-The previous CI run, before the model, logic and flow benches were added,
-took 90.6 CPU-minutes for the same transient benches. The CPU time of the
+A run of the same sources before the last documentation changes took 100.4
+CPU-minutes with the same figures. The last CI run before the model, logic
+and flow benches were added took 90.6 CPU-minutes for the same transient benches. The CPU time of the
 same work moves with this machine's load by up to 10% (see the failure note
 on the extracted core's run time).
 
