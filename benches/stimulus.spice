@@ -2,7 +2,6 @@
 * stimulus.spice   pin drive and loads of the Bhanu benches
 * ----------------------------------------------------------------------------
 
-.include ../design/core.spice
 .include ../design/bhanu.spice
 
 * ------------------------------------------------------------------- frame ---

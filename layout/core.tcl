@@ -357,6 +357,10 @@ proc begin {cell} {
 }
 
 proc end {} {
+    global track leaf
+    foreach name [array names track] {
+        set leaf([cellname list self],$name) $track($name)
+    }
     select top cell
     writeall force [cellname list self] {*}[cellname list children]
     gds write [cellname list self]
@@ -438,7 +442,7 @@ foreach net {tail rf_p rf_n xp xn} {pin pair $net}
 end
 
 # ----------------------------------------------------------------------------
-# fold: cascode switches, windowed sinks, fixed sinks
+# fold: series switches, windowed sinks, fixed sinks
 # ----------------------------------------------------------------------------
 
 begin fold
@@ -452,7 +456,7 @@ same fold.MCP fold.MCN
 lassign [halves fold.MCP] wc lc nc
 set p [list $wc $lc $nc sp xp hold_n]
 set n [list $wc $lc $nc sn xn hold_n]
-row cascode nmos 0 [mirrored [list [list $wc $lc 1 VSS VSS {}] $p $n]]
+row series nmos 0 [mirrored [list [list $wc $lc 1 VSS VSS {}] $p $n]]
 reach sp -$apart
 reach sn $apart
 set bottom [finish {hold_n} {xp sp VSS sn xn} VSS {{xp xn} {sp sn}}]
@@ -482,10 +486,10 @@ row fixed nmos [expr {$bottom + $ring_width}] [mirrored [list [list $wq $lq 1 VS
 reach sp -$apart
 reach sn $apart
 finish {vbn} {sp VSS sn} VSS {{sp sn}}
-riser -$apart cascode.bottom.sp window.bottom.sp fixed.bottom.sp
-riser $apart cascode.bottom.sn window.bottom.sn fixed.bottom.sn
+riser -$apart series.bottom.sp window.bottom.sp fixed.bottom.sp
+riser $apart series.bottom.sn window.bottom.sn fixed.bottom.sn
 
-foreach net {xp xn hold_n} {pin cascode $net}
+foreach net {xp xn hold_n} {pin series $net}
 pin window feed
 pin window VSS
 pin fixed vbn
@@ -528,6 +532,253 @@ row switch nmos 0 [concat $left [list $m4 $m3 [flip $m3] [flip $m4] [list $wq $l
 finish {lo_p lo_n} {{xp xn} out_p out_n VSS} VSS {{lo_p lo_n} {out_p out_n}}
 
 foreach net {VSS xp xn lo_p lo_n out_p out_n} {pin switch $net}
+
+end
+
+# ----------------------------------------------------------------------------
+# core: the five leaves placed about the pair's axis and routed
+# ----------------------------------------------------------------------------
+
+# From the top: reset, tail mirror, fold turned over so that its series
+# switches face the pair, pair, and quad turned over so that its LO tracks
+# face the bottom edge. The fold nodes then run only from the fold's switch
+# row through the pair to the quad, the outputs leave the quad on the side
+# away from its LO tracks, and the LO enters at the bottom edge.
+
+set leaf_gap(reset)  2.0   ;# two wells on VDD
+set leaf_gap(mirror) 1.5
+set leaf_gap(fold)   1.0
+set leaf_gap(pair)   1.0
+set ring_gap         1.0   ;# leaves to the substrate ring
+
+# Inter-leaf wires: metal4 runs down, metal5 runs across
+set x_fold_node   1.2
+set x_out         3.0
+set x_tail        5.5
+set x_feed        6.3
+set x_vdd         7.5
+set x_vss         10.0
+set x_lo          4.0
+set x_rst         1.5
+set x_rf          2.5
+set x_vbn         8.5
+set x_gate        1.5
+
+# Place a leaf with its top edge at y, turned over if flip is 1. Returns the
+# leaf's bottom edge.
+proc leaf_at {cell id y flip} {
+    global placed
+    load $cell
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    load core
+    if {$flip} {
+        set dy [expr {$y - (-$y0)}]
+        box values $x0 [expr {$dy - $y1}] $x0 [expr {$dy - $y1}]
+        getcell $cell v
+        set placed($id) [list -1 $dy]
+        set bottom [expr {$dy - $y1}]
+    } else {
+        set dy [expr {$y - $y1}]
+        box values $x0 [expr {$y0 + $dy}] $x0 [expr {$y0 + $dy}]
+        getcell $cell
+        set placed($id) [list 1 $dy]
+        set bottom [expr {$y0 + $dy}]
+    }
+    identify $id
+    select clear
+    return $bottom
+}
+
+# A leaf's track in the core's frame: {xa xb y}
+proc at {id cell name} {
+    global placed leaf
+    lassign $placed($id) sense dy
+    lassign $leaf($cell,[string map {. ,} $name]) xa xb y
+    return [list $xa $xb [expr {$sense * $y + $dy}]]
+}
+
+proc track_at {id cell name} {
+    return [lindex [at $id $cell $name] 2]
+}
+
+proc vline {layer x y0 y1} {
+    global track_width via_end
+    set half [expr {$track_width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $via_end}] [expr {$x + $half}] [expr {max($y0, $y1) + $via_end}]
+}
+
+proc hline {layer y x0 x1} {
+    global track_width via_end
+    set half [expr {$track_width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $via_end}] [expr {$y - $half}] [expr {max($x0, $x1) + $via_end}] [expr {$y + $half}]
+}
+
+# metal3 track to a metal4 line, and on to metal5
+proc drop {x y} {
+    via via3 $x $y
+}
+
+# The metal4 pad is long enough for Metal4's minimum area
+proc lift {x y} {
+    via via3 $x $y
+    via via4 $x $y
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+}
+
+proc core_pin {net layer x0 y0 x1 y1} {
+    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
+
+begin core
+
+set top 0.4
+set y [leaf_at reset xreset $top 0]
+set y [leaf_at tail_mirror xmirror [expr {$y - $leaf_gap(reset)}] 0]
+set y [leaf_at fold xfold [expr {$y - $leaf_gap(mirror)}] 1]
+set y [leaf_at gm xpair [expr {$y - $leaf_gap(fold)}] 0]
+set bottom [leaf_at quad xquad [expr {$y - $leaf_gap(pair)}] 1]
+
+# Substrate ring on VSS around the whole core, clear of the mirror's well
+set half_width [expr {25.0 + $ring_gap}]
+set ring_top [expr {$top + $ring_gap}]
+set ring_bottom [expr {$bottom - $ring_gap}]
+set edge_left [expr {-$half_width - $ring_width}]
+set edge_right [expr {$half_width + $ring_width}]
+set edge_top [expr {$ring_top + $ring_width}]
+set edge_bottom [expr {$ring_bottom - $ring_width}]
+set row(type) nmos
+ring $edge_left $edge_bottom $edge_right $edge_top
+
+# Fold nodes: xp on the left and xn on the right, each line spanning every
+# fold-node track of both, so the two load alike
+set fold_ys {}
+foreach name {series.bottom.xp series.bottom.xn} {lappend fold_ys [track_at xfold fold $name]}
+foreach name {pair.bottom.xp pair.bottom.xn} {lappend fold_ys [track_at xpair gm $name]}
+foreach name {switch.bottom.xp switch.bottom.xn} {lappend fold_ys [track_at xquad quad $name]}
+set fold_ys [lsort -real $fold_ys]
+foreach {net x} [list xp -$x_fold_node xn $x_fold_node] {
+    vline m4 $x [lindex $fold_ys 0] [lindex $fold_ys end]
+    drop $x [track_at xfold fold series.bottom.$net]
+    drop $x [track_at xpair gm pair.bottom.$net]
+    drop $x [track_at xquad quad switch.bottom.$net]
+}
+
+# Tail and feed, one line on each side
+foreach x [list -$x_tail $x_tail] {
+    set ya [track_at xmirror tail_mirror mirror.bottom.tail]
+    set yb [track_at xpair gm pair.bottom.tail]
+    vline m4 $x $ya $yb
+    drop $x $ya
+    drop $x $yb
+}
+foreach x [list -$x_feed $x_feed] {
+    set ya [track_at xmirror tail_mirror mirror.bottom.feed]
+    set yb [track_at xfold fold window.bottom.feed]
+    vline m4 $x $ya $yb
+    drop $x $ya
+    drop $x $yb
+}
+
+# VDD from the top edge to the reset and mirror rails
+foreach x [list -$x_vdd $x_vdd] {
+    set ya [track_at xreset reset switch.bottom.VDD]
+    set yb [track_at xmirror tail_mirror mirror.bottom.VDD]
+    vline m4 $x $edge_top $yb
+    drop $x $ya
+    drop $x $yb
+}
+
+# Outputs from the top edge through the reset switches to the quad, out_p
+# on the left and out_n on the right over the same span
+set out_low [expr {min([track_at xquad quad switch.bottom.out_p], [track_at xquad quad switch.bottom.out_n])}]
+foreach {net x} [list out_p -$x_out out_n $x_out] {
+    vline m4 $x $edge_top $out_low
+    drop $x [track_at xreset reset switch.bottom.$net]
+    drop $x [track_at xquad quad switch.bottom.$net]
+}
+
+# VSS: fold and quad rails, down to the ring at the bottom edge
+set ya [track_at xfold fold fixed.bottom.VSS]
+foreach x [list -$x_vss $x_vss] {
+    vline m4 $x $ya $edge_bottom
+    drop $x $ya
+    drop $x [track_at xfold fold window.bottom.VSS]
+    drop $x [track_at xquad quad switch.bottom.VSS]
+    set yr [expr {$edge_bottom + $ring_width / 2.0}]
+    rect m2 [expr {$x - 0.2}] [expr {$yr - 0.2}] [expr {$x + 0.2}] [expr {$yr + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$yr - 0.2}] [expr {$x + 0.2}] [expr {$yr + 0.2}]
+    via {via1 via2 via3} $x $yr
+}
+
+# The mirror's VSS pad joins the fold's outer rail
+set ya [track_at xmirror tail_mirror mirror.bottom.VSS]
+vline m4 0 $ya [track_at xfold fold fixed.bottom.VSS]
+drop 0 $ya
+drop 0 [track_at xfold fold fixed.bottom.VSS]
+
+# hold_n in metal5 from the top edge to the mirror's switch and the fold's
+# series switches, clear of the fold's feed line in metal4
+set ya [track_at xmirror tail_mirror off.top.hold_n]
+set yb [track_at xfold fold series.top.hold_n]
+vline m5 0 $edge_top $yb
+lift 0 $ya
+lift 0 $yb
+
+# LO from the bottom edge, both lines over the same span
+set lo_high [expr {max([track_at xquad quad switch.top.lo_p], [track_at xquad quad switch.top.lo_n])}]
+foreach {net x} [list lo_p -$x_lo lo_n $x_lo] {
+    vline m4 $x $lo_high $edge_bottom
+    drop $x [track_at xquad quad switch.top.$net]
+}
+
+# Reset gate from the top edge
+set ya [track_at xreset reset switch.top.rst_g]
+vline m4 -$x_rst $edge_top $ya
+drop -$x_rst $ya
+
+# RF inputs across metal5 to the side edges, rf_p left and rf_n right
+foreach {net x edge} [list rf_p -$x_rf $edge_left rf_n $x_rf $edge_right] {
+    set ya [track_at xpair gm pair.top.$net]
+    hline m5 $ya $x $edge
+    lift $x $ya
+}
+
+# Mirror input and gate, and the fixed sinks' bias, to the side edges
+set ya [track_at xmirror tail_mirror mirror.bottom.in]
+hline m5 $ya -0.6 $edge_left
+via via4 -0.6 $ya
+set ya [track_at xmirror tail_mirror mirror.top.g]
+hline m5 $ya $x_gate $edge_right
+lift $x_gate $ya
+set ya [track_at xfold fold fixed.top.vbn]
+hline m5 $ya -$x_vbn $edge_left
+lift -$x_vbn $ya
+
+# Ports at the edges, in the order of the core's subcircuit
+set tip 0.2
+core_pin VDD     m4 [expr {-$x_vdd - 0.1}] [expr {$edge_top - $tip}] [expr {-$x_vdd + 0.1}] $edge_top
+core_pin VSS     m4 [expr {-$x_vss - 0.1}] $edge_bottom [expr {-$x_vss + 0.1}] [expr {$edge_bottom + $tip}]
+set ya [track_at xmirror tail_mirror mirror.bottom.in]
+core_pin dac_out m5 $edge_left [expr {$ya - 0.1}] [expr {$edge_left + $tip}] [expr {$ya + 0.1}]
+set ya [track_at xmirror tail_mirror mirror.top.g]
+core_pin g       m5 [expr {$edge_right - $tip}] [expr {$ya - 0.1}] $edge_right [expr {$ya + 0.1}]
+set ya [track_at xpair gm pair.top.rf_p]
+core_pin rf_p    m5 $edge_left [expr {$ya - 0.1}] [expr {$edge_left + $tip}] [expr {$ya + 0.1}]
+set ya [track_at xpair gm pair.top.rf_n]
+core_pin rf_n    m5 [expr {$edge_right - $tip}] [expr {$ya - 0.1}] $edge_right [expr {$ya + 0.1}]
+core_pin lo_p    m4 [expr {-$x_lo - 0.1}] $edge_bottom [expr {-$x_lo + 0.1}] [expr {$edge_bottom + $tip}]
+core_pin lo_n    m4 [expr {$x_lo - 0.1}] $edge_bottom [expr {$x_lo + 0.1}] [expr {$edge_bottom + $tip}]
+core_pin out_p   m4 [expr {-$x_out - 0.1}] [expr {$edge_top - $tip}] [expr {-$x_out + 0.1}] $edge_top
+core_pin out_n   m4 [expr {$x_out - 0.1}] [expr {$edge_top - $tip}] [expr {$x_out + 0.1}] $edge_top
+set ya [track_at xfold fold fixed.top.vbn]
+core_pin vbn     m5 $edge_left [expr {$ya - 0.1}] [expr {$edge_left + $tip}] [expr {$ya + 0.1}]
+core_pin hold_n  m5 -0.1 [expr {$edge_top - $tip}] 0.1 $edge_top
+core_pin rst_g   m4 [expr {-$x_rst - 0.1}] [expr {$edge_top - $tip}] [expr {-$x_rst + 0.1}] $edge_top
 
 end
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot.py   picture of the drawn core leaves
+# plot.py   picture of the assembled core
 # ----------------------------------------------------------------------------
 
 import os
@@ -8,8 +8,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["tail_mirror", "gm", "fold", "quad", "reset"]
-GAP_UM = 8.0
+LEAVES = {"xreset": "reset", "xmirror": "tail_mirror", "xfold": "fold", "xpair": "gm", "xquad": "quad"}
 SOURCE = "Drawn by layout/core.tcl (make layout), plotted by layout/plot.py (make layout-plot)"
 LAYERS = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
@@ -18,27 +17,14 @@ def main(folder, png, width):
     layers = os.path.join(os.environ.get("PDK_ROOT", ""), LAYERS)
     if not os.path.exists(layers):
         sys.exit(f"plot.py: {layers} is missing; set PDK_ROOT")
+    path = os.path.join(folder, "core.gds")
+    if not os.path.exists(path):
+        sys.exit(f"plot.py: {path} is missing; run make layout")
     core = db.Layout()
-    core.dbu = 0.001
-    top = core.create_cell("core")
-    x = 0.0
-    names = []
-    for name in CELLS:
-        path = os.path.join(folder, name + ".gds")
-        if not os.path.exists(path):
-            sys.exit(f"plot.py: {path} is missing; run make layout")
-        leaf = db.Layout()
-        leaf.read(path)
-        cell = leaf.cell(name)
-        if cell is None:
-            sys.exit(f"plot.py: {path} holds no cell {name}")
-        copy = core.create_cell(name)
-        copy.copy_tree(cell)
-        box = copy.dbbox()
-        shift = db.DTrans(x - box.left, -box.center().y)
-        top.insert(db.DCellInstArray(copy.cell_index(), shift))
-        names.append((name, x + box.width() / 2, -box.height() / 2 - 2.0))
-        x += box.width() + GAP_UM
+    core.read(path)
+    top = core.cell("core")
+    if top is None:
+        sys.exit(f"plot.py: {path} holds no cell core")
 
     # port labels off
     for layer in core.layer_indexes():
@@ -47,15 +33,23 @@ def main(folder, png, width):
             for label in labels:
                 cell.shapes(layer).erase(label)
 
-    # cell names under the cells
+    # leaf names to the right of the core, level with each leaf
     caption = core.layer(db.LayerInfo(255, 0, "caption"))
-    for name, centre, bottom in names:
-        text = db.DText(name, db.DTrans(centre, bottom))
-        text.halign = db.HAlign.HAlignCenter
-        text.valign = db.VAlign.VAlignTop
+    outline = top.dbbox()
+    found = set()
+    for instance in top.each_inst():
+        name = instance.cell.name
+        if name not in LEAVES.values():
+            continue
+        found.add(name)
+        box = instance.dbbox()
+        text = db.DText(name, db.DTrans(outline.right + 2.0, box.center().y))
+        text.valign = db.VAlign.VAlignCenter
         top.shapes(caption).insert(text)
-    lowest = min(bottom for name, centre, bottom in names) - 6.0
-    text = db.DText(SOURCE, db.DTrans(0.0, lowest))
+    missing = set(LEAVES.values()) - found
+    if missing:
+        sys.exit(f"plot.py: core holds no {', '.join(sorted(missing))}")
+    text = db.DText(SOURCE, db.DTrans(outline.left, outline.bottom - 3.0))
     text.valign = db.VAlign.VAlignTop
     top.shapes(caption).insert(text)
 
@@ -63,7 +57,7 @@ def main(folder, png, width):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "2.5")
+    view.set_config("default-text-size", "3")
     view.show_layout(core, False)
     view.active_cellview().cell = top
     view.load_layer_props(layers)
@@ -72,8 +66,8 @@ def main(folder, png, width):
     node.frame_color = 0x000000
     view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    view.zoom_fit()
-    box = top.dbbox()
+    box = db.DBox(outline.left - 2.0, outline.bottom - 8.0, outline.right + 24.0, outline.top + 2.0)
+    view.zoom_box(box)
     height = max(200, int(width * box.height() / box.width()) + 40)
     view.save_image(png, width, height)
 
@@ -81,4 +75,4 @@ def main(folder, png, width):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot.py LAYOUT_FOLDER PNG")
-    main(sys.argv[1], sys.argv[2], 1600)
+    main(sys.argv[1], sys.argv[2], 700)

@@ -10,7 +10,6 @@ from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
-CORE  = ROOT / "design" / "core.spice"
 TABLE = ROOT / "logic" / "bhanu_coefficients.svh"
 
 DAC_LINES = 31
@@ -57,10 +56,10 @@ def code_lines(code):
 
 
 def deck(name, header, netlist, parameters, extra=""):
-    """Deck of block run name: the signoff header and netlist, the core, parameters, then the body."""
+    """Deck of block run name: the signoff header and netlist, which holds the core, parameters, then the body."""
     body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
     params = "\n".join(f".param {key} = {value}" for key, value in parameters.items())
-    return (f"{body[0]}\n.include {header}\n.include {netlist}\n.include {CORE}\n"
+    return (f"{body[0]}\n.include {header}\n.include {netlist}\n"
             f"{params}\n{extra}\n{body[1]}")
 
 

@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# core_bench.py   core's band-edge share, as extracted and at pre_layout=1
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+from benches import pre_layout
+from model import blocks
+
+DECK    = Path(__file__).resolve().parent / "leaves" / "core.sp"
+FIGURES = ("gm_low_ms", "gm_2500mhz_ms", "pair_gm_ms", "share_2500mhz", "eta_2500mhz")
+
+
+def deck(header, netlist):
+    title, body = DECK.read_text().split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"core_bench: {missing} is not set; run through signoff", file=sys.stderr)
+        return 2
+
+    # The extraction as signoff gives it, then every extracted device at
+    # pre_layout=1, which puts back the overlap capacitance that Magic leaves out
+    try:
+        extracted = blocks.run(folder, "core", deck(header, netlist), FIGURES)
+        copy, devices = pre_layout.rewrite(netlist, folder)
+        restored = blocks.run(folder, "core_pre_layout", deck(header, copy), FIGURES)
+    except (blocks.BlockError, pre_layout.NetlistError) as error:
+        print(f"core_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name in FIGURES:
+        print(f"{name} = {extracted[name]:.6g}")
+    for name in FIGURES:
+        print(f"{name}_pre_layout = {restored[name]:.6g}")
+    print(f"pre_layout_devices = {devices}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
