@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches import measure
+from benches import measure, pre_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -68,9 +68,17 @@ def crossing_case(lo):
     return name, values | {"flo": f"{lo:g}"}
 
 
+def crossing_ripple_case(name):
+    phase = name.removesuffix(".dat").removeprefix("ripple_")
+    return name.removesuffix(".dat"), AT_TONE_LO | {"aripple": f"{RIPPLE:g}", "pripple": str(int(phase))}
+
+
 def crossing_cases():
-    """One phase of the band bench at each band edge, and the quiet case of the zero bench."""
-    return [crossing_case(lo) for lo in measure.CROSSING_LOS] + [("quiet", AT_TONE_LO)]
+    """One phase of the band bench at each band edge, and the zero bench's quiet and ripple cases."""
+    # The ripple cases keep the quiet case's step bound, not the zero bench's
+    # wider one, so that psr_mv compares runs on the same steps.
+    return ([crossing_case(lo) for lo in measure.CROSSING_LOS] + [("quiet", AT_TONE_LO)]
+            + [crossing_ripple_case(name) for name in measure.CROSSING_RIPPLES])
 
 
 def ripple_case(frequency, phase):
@@ -100,6 +108,10 @@ AT_TONE_LO = {"flo": f"{TONE_LO:g}"}
 
 BENCHES = {
     "band":  ({}, phase_cases("on", 0)),
+    # The band bench at 2.5 GHz on a copy of the netlist with the extracted
+    # devices at pre_layout=1, which puts back the overlap capacitance that
+    # Magic's extraction leaves out.
+    "band_pre_layout": ({"flo": "2.5e9"}, phase_cases("on", 0)),
     "tone":  (AT_TONE_LO, phase_cases("on", 0) + phase_cases("off", OFF_OFFSET)),
     # No RF tone: the offset and ripple figures hold within 1% at a step
     # bound 1.5 times that of the tone cases (its own convergence run).
@@ -119,6 +131,16 @@ BENCHES = {
     "ripple": (AT_TONE_LO, ripple_cases),
     "lo":     ({}, lo_cases),
 }
+
+# Device vectors written beside the signals, by column. They name the pair's
+# devices as the schematic does, so a bench that saves them runs with
+# --schematic; an extracted core renumbers its devices and fails the run.
+PAIR_MARGINS = {
+    "margin_m1": "@n.xdut.xcore.xpair.xm1.nsg13_lv_pmos[vsat]",
+    "margin_m2": "@n.xdut.xcore.xpair.xm2.nsg13_lv_pmos[vsat]",
+}
+
+PROBES = {"crossing": PAIR_MARGINS}
 
 DEFAULTS = {"arf": "0", "frf": "{flo}", "prf": "0", "aripple": "0", "pripple": "0", "bw": "4meg",
             "nreset": "2", "nhold": "2", "nextreset": "0", "sel0": "0", "sel1": "0", "kstep": "1"}
@@ -192,12 +214,15 @@ def local_sources(folder):
     (folder / "bhanu.spice").write_text(top)
 
     stimulus = (ROOT / "benches" / "stimulus.spice").read_text()
-    stimulus = stimulus.replace(".include ../design/core.spice", f".include {ROOT / 'design' / 'core.spice'}")
     stimulus = stimulus.replace(".include ../design/bhanu.spice", ".include bhanu.spice")
     (folder / "stimulus.spice").write_text(stimulus)
 
 
-def deck(name, values, header, netlist, start, convergence):
+def deck(name, values, header, netlist, start, convergence, probes=None):
+    probes = probes or {}
+    saved = "".join(f" {vector}" for vector in probes.values())
+    derived = "".join(f"let {column} = {vector}\n" for column, vector in probes.items())
+    columns = "".join(f" {column}" for column in probes)
     params = "\n".join(f".param {key} = {value}" for key, value in values.items() if key not in STIMULUS_PARAMETERS)
     late = "".join(f".param {key} = {value}\n" for key, value in values.items() if key in STIMULUS_PARAMETERS)
     scale, reltol = (0.5, RELTOL / 2) if convergence else (1, RELTOL)
@@ -206,9 +231,9 @@ def deck(name, values, header, netlist, start, convergence):
 .include {netlist}
 .option method=trap reltol={reltol:g}
 {params}
-* The step bound is 20 ps up to a 1 GHz LO, then a fiftieth of the LO
-* period, at most 100 ps, times kstep for a bench that its convergence run
-* allows a wider bound.
+* The step bound is a fiftieth of the LO period, kept between 20 ps (an LO
+* of 1 GHz and above) and 100 ps (200 MHz and below), times kstep for a
+* bench that its convergence run allows a wider bound.
 .param tmax = {{{scale:g}*kstep*max(20p, min(100p, 0.02/flo))}}
 {start}
 .include stimulus.spice
@@ -221,9 +246,9 @@ set num_threads=1
 set xtrtol={TRTOL}
 set wr_singlescale
 set wr_vecnames
-save if_p if_n xdut.out_p xdut.out_n rst_n clk VDD vdd#branch
+save if_p if_n xdut.out_p xdut.out_n rst_n clk VDD vdd#branch{saved}
 run
-let vif = v(if_p) - v(if_n)
+{derived}let vif = v(if_p) - v(if_n)
 let vload = v(xdut.out_p) - v(xdut.out_n)
 let rstn = v(rst_n)
 let clk = v(clk)
@@ -231,8 +256,8 @@ let below_p = v(VDD) - v(xdut.out_p)
 let below_n = v(VDD) - v(xdut.out_n)
 let vsupply = v(VDD)
 let isupply = -i(vdd)
-linearize vif vload rstn clk below_p below_n vsupply isupply
-wrdata {name}.dat vif vload rstn clk below_p below_n vsupply isupply
+linearize vif vload rstn clk below_p below_n vsupply isupply{columns}
+wrdata {name}.dat vif vload rstn clk below_p below_n vsupply isupply{columns}
 rusage totiter
 quit
 .endc
@@ -240,9 +265,9 @@ quit
 """
 
 
-def case_deck(name, values, header, netlist, code, convergence):
+def case_deck(name, values, header, netlist, code, convergence, probes=None):
     """Deck of one case, started in the reset state of the case's own sel."""
-    return deck(name, values, header, netlist, reset_state(code, selection(values)), convergence)
+    return deck(name, values, header, netlist, reset_state(code, selection(values)), convergence, probes)
 
 
 # ------------------------------------------------------------------
@@ -263,8 +288,8 @@ def failure(folder, name, exit_code):
     return None
 
 
-def run_case(folder, name, values, header, netlist, code, convergence):
-    (folder / f"{name}.sp").write_text(case_deck(name, values, header, netlist, code, convergence))
+def run_case(folder, name, values, header, netlist, code, convergence, probes=None):
+    (folder / f"{name}.sp").write_text(case_deck(name, values, header, netlist, code, convergence, probes))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
@@ -283,7 +308,7 @@ def run_case(folder, name, values, header, netlist, code, convergence):
 
 def run_cases(pool, cases, context):
     jobs = [pool.submit(run_case, context["folder"], name, context["base"] | changes, context["header"],
-                        context["netlist"], context["code"], context["convergence"])
+                        context["netlist"], context["code"], context["convergence"], context.get("probes"))
             for name, changes in cases]
     for job in jobs:
         job.result()
@@ -310,16 +335,21 @@ def main(arguments):
         if callable(cases):
             cases = cases()
         local_sources(folder)
+        if bench == "band_pre_layout":
+            netlist, devices = pre_layout.rewrite(netlist, folder)
         context = {"folder": folder, "base": base, "header": header, "netlist": netlist,
-                   "code": first_code(), "convergence": convergence}
+                   "code": first_code(), "convergence": convergence, "probes": PROBES.get(bench)}
         with ThreadPoolExecutor(max_workers=workers) as pool:
             run_cases(pool, cases, context)
             if bench == "p1db":
                 run_cases(pool, [p1db_case(measure.p1db_next(folder))], context)
-    except (CaseError, measure.MeasurementError) as error:
+    except (CaseError, measure.MeasurementError, pre_layout.NetlistError) as error:
         print(f"cases: {error}", file=sys.stderr)
         return 1
 
+    if bench == "band_pre_layout":
+        print(f"pre_layout_devices = {devices}")
+        return measure.main(["band", str(folder)])
     return measure.main([bench, str(folder)])
 
 

@@ -16,7 +16,9 @@ MINIMUM_ROWS   = 10
 PHASES = ("000", "045", "090", "135")
 SELS   = (0, 1, 2, 3)
 
-CROSSING_LOS = (5e7, 2.5e9)
+CROSSING_LOS     = (5e7, 2.5e9)
+CROSSING_RIPPLES = ("ripple_000.dat", "ripple_090.dat")
+OPENING_CYCLES   = 2
 
 RIPPLE_PHASES      = ("000", "090")
 RIPPLE_FREQUENCIES = (1e6, 1e7, 5e7, 2e8, 1e9, 2e9, 2.39e9, 2.4e9)
@@ -150,6 +152,33 @@ def start_distance(record):
     return float(max(abs(np.interp(at, record["time"], record[column])) for column in ("below_p", "below_n")))
 
 
+def window_span(record, first, cycles):
+    """Start and end of cycles clock periods from the window's cycle first (0 is the opening edge)."""
+    period = clock_period(record)
+    start = window_start(record) + first * period
+    stop = start + cycles * period
+    if stop > record["time"][-1]:
+        raise MeasurementError(f"record ends before window cycle {first + cycles}")
+    return start, stop
+
+
+def smallest_over(record, columns, start, stop):
+    time = record["time"]
+    inside = (time > start) & (time < stop)
+    lowest = []
+    for column in columns:
+        ends = np.interp([start, stop], time, record[column])
+        lowest.append(min(float(np.min(ends)), float(np.min(record[column][inside], initial=np.inf))))
+    return min(lowest)
+
+
+def pair_margins(record):
+    """Smallest saturation margin of either pair device over the window's first and last two cycles."""
+    opening = window_span(record, 0, OPENING_CYCLES)
+    end = window_span(record, WINDOW_CYCLES - OPENING_CYCLES, OPENING_CYCLES)
+    return (smallest_over(record, PAIR_COLUMNS, *opening), smallest_over(record, PAIR_COLUMNS, *end))
+
+
 def largest_output(held_cases):
     if len(held_cases) == 0:
         raise MeasurementError("no case to take the largest output of")
@@ -244,6 +273,7 @@ def open_circuit_amplitude(dbm):
 
 SIGNAL_COLUMNS = ("time", "vif", "vload", "rstn", "clk", "below_p", "below_n")
 SUPPLY_COLUMNS = ("time", "vsupply", "isupply", "rstn", "clk")
+PAIR_COLUMNS   = ("margin_m1", "margin_m2")
 
 
 def load(folder, name, columns):
@@ -412,9 +442,16 @@ def modes_bench(folder):
 def crossing_bench(folder):
     names = [crossing_name(lo) for lo in CROSSING_LOS]
     figures = [(name.removesuffix(".dat") + "_mv", 1e3 * abs(held(folder, name, "vif"))) for name in names]
+    quiet = held(folder, "quiet.dat", "vif")
+    ripple_000, ripple_090 = (held(folder, name, "vif") for name in CROSSING_RIPPLES)
+    every = names + ["quiet.dat"] + list(CROSSING_RIPPLES)
+    margins = [measured(folder, name, pair_margins, ("time", "rstn", "clk") + PAIR_COLUMNS) for name in every]
     return figures + [
-        ("offset_mv", 1e3 * held(folder, "quiet.dat", "vif")),
-        ("start_mv",  1e3 * start(folder, names + ["quiet.dat"])),
+        ("offset_mv",           1e3 * quiet),
+        ("psr_mv",              1e3 * supply_figure(ripple_000, ripple_090, quiet)),
+        ("pair_opening_margin", min(opening for opening, _ in margins)),
+        ("pair_end_margin",     min(end for _, end in margins)),
+        ("start_mv",            1e3 * start(folder, every)),
     ]
 
 

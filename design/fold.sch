@@ -34,19 +34,19 @@ C {lab_pin.sym} 620 70 0 1 {name=l1075621495 lab=sp}
 C {lab_pin.sym} 620 130 0 1 {name=l318727613 lab=VSS}
 C {lab_pin.sym} 580 100 0 0 {name=l125765914 lab=vbn}
 C {lab_pin.sym} 620 100 0 1 {name=l1534614896 lab=VSS}
-T {9 um fingers give about 45 uA from the 10 uA ibias} 560 150 0 0 0.2 0.2 {}
+T {fixed sink, four 9 um fingers carry 41 to 46 uA from the 10 uA ibias} 560 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MQN l=2u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 1 {name=l1289112662 lab=sn}
 C {lab_pin.sym} 820 130 0 1 {name=l576619095 lab=VSS}
 C {lab_pin.sym} 780 100 0 0 {name=l152367385 lab=vbn}
 C {lab_pin.sym} 820 100 0 1 {name=l572411264 lab=VSS}
-T {fixed 45 uA, other side} 760 150 0 0 0.2 0.2 {}
+T {fixed sink, other side} 760 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=MCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 1 {name=l87991874 lab=xp}
 C {lab_pin.sym} 220 -120 0 1 {name=l3234428625 lab=sp}
 C {lab_pin.sym} 180 -150 0 0 {name=l367230664 lab=hold_n}
 C {lab_pin.sym} 220 -150 0 1 {name=l5712425 lab=VSS}
-T {series switch hides the sink drains from the fold node} 160 -100 0 0 0.2 0.2 {}
+T {series switch, in triode over the window; 2/0.13 um passes little sink drain capacitance to xp at 2.5 GHz} 160 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=MCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 1 {name=l415418166 lab=xn}
 C {lab_pin.sym} 420 -120 0 1 {name=l16880370 lab=sn}

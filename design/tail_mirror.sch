@@ -17,13 +17,13 @@ C {lab_pin.sym} 20 30 0 1 {name=l168815941 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l249628312 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l47719963 lab=in}
 C {lab_pin.sym} 20 0 0 1 {name=l893817413 lab=VDD}
-T {diode, a quarter of the tail in the same 5 um fingers} -40 50 0 0 0.2 0.2 {}
+T {diode, a quarter of the tail's width in 7.5 um fingers, two 2-finger units in the row} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MT l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l2316520758 lab=tail}
 C {lab_pin.sym} 220 -30 0 1 {name=l12384116 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l584212267 lab=g}
 C {lab_pin.sym} 220 0 0 1 {name=l2552119353 lab=VDD}
-T {tail x4, wide and short for vdss near 0.16 V at 150 uA} 160 50 0 0 0.2 0.2 {}
+T {tail, 4x the diode's width in 10 um fingers (3.8x its current), vdss near 0.16 V at 150 uA} 160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MF l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l1116719003 lab=feed}
 C {lab_pin.sym} 420 -30 0 1 {name=l801839 lab=VDD}

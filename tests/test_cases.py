@@ -121,7 +121,8 @@ def test_mode_and_crossing_names_are_those_the_measurements_read(monkeypatch):
     monkeypatch.delenv("BHANU_SELS", raising=False)
     assert {f"{name}.dat" for name, _ in cases.mode_cases()} == {measure.mode_name(sel) for sel in measure.SELS}
     names = {f"{name}.dat" for name, _ in cases.BENCHES["crossing"][1]}
-    assert names == {measure.crossing_name(lo) for lo in measure.CROSSING_LOS} | {"quiet.dat"}
+    assert names == ({measure.crossing_name(lo) for lo in measure.CROSSING_LOS} | {"quiet.dat"}
+                     | set(measure.CROSSING_RIPPLES))
 
 
 def test_crossing_cases_set_their_own_lo():
@@ -131,6 +132,56 @@ def test_crossing_cases_set_their_own_lo():
     assert changes["on_2500mhz"]["prf"] == "45"
     assert float(changes["quiet"]["flo"]) == 2.4e9
     assert "arf" not in changes["quiet"]
+
+
+def test_crossing_ripple_cases_are_those_of_the_zero_bench_at_the_quiet_step():
+    crossing = dict(cases.BENCHES["crossing"][1])
+    zero_base, zero_cases = cases.BENCHES["zero"]
+    for name, changes in zero_cases:
+        if name == "quiet":
+            continue
+        expected = {key: value for key, value in (zero_base | changes).items() if key != "kstep"}
+        assert crossing[name] == expected
+        assert "kstep" not in crossing[name] and "kstep" not in crossing["quiet"]
+    assert crossing["ripple_000"]["pripple"] == "0" and crossing["ripple_090"]["pripple"] == "90"
+    assert float(crossing["ripple_090"]["aripple"]) == 0.03
+
+
+def test_crossing_decks_write_the_pair_margins():
+    assert set(cases.PROBES) == {"crossing"}
+    assert tuple(cases.PAIR_MARGINS) == measure.PAIR_COLUMNS
+    text = cases.case_deck("quiet", cases.DEFAULTS, "header.spice", "cells.spice", 2, False, cases.PAIR_MARGINS)
+    for column, device in (("margin_m1", "xm1"), ("margin_m2", "xm2")):
+        vector = f"@n.xdut.xcore.xpair.{device}.nsg13_lv_pmos[vsat]"
+        save = re.search(r"^save .*$", text, re.M).group(0)
+        assert vector in save.split()
+        assert f"\nlet {column} = {vector}\n" in text
+        assert re.search(rf"^linearize .* {column}\b", text, re.M)
+        assert re.search(rf"^wrdata quiet\.dat .* {column}\b", text, re.M)
+
+
+def test_a_missing_device_vector_fails_the_case(tmp_path):
+    """An extracted core renumbers the pair, so ngspice finds no vector and writes no record."""
+    vector = cases.PAIR_MARGINS["margin_m1"]
+    (tmp_path / "quiet.log").write_text(
+        f"Warning from checkvalid: vector {vector} is not available or has zero length.\n"
+        f'Error: RHS "{vector}" invalid\nError: no such vector margin_m1\nngspice-45 done\n')
+    assert cases.failure(tmp_path, "quiet", 0).startswith("Error: RHS")
+
+
+def test_decks_of_other_benches_save_no_device():
+    text = cases.case_deck("on_045", dict(cases.DEFAULTS), "header.spice", "cells.spice", 2, False)
+    assert "@" not in text
+    assert "margin_m1" not in text
+
+
+@pytest.mark.parametrize("lo, bound", [(2.5e9, 20e-12), (2.4e9, 20e-12), (1e9, 20e-12), (5e8, 40e-12),
+                                       (2.5e8, 80e-12), (2e8, 100e-12), (5e7, 100e-12)])
+def test_step_bound_follows_the_lo(lo, bound):
+    text = cases.case_deck("on_045", dict(cases.DEFAULTS), "header.spice", "cells.spice", 2, False)
+    expression = re.search(r"^\.param tmax = \{1\*kstep\*(.*)\}$", text, re.M).group(1)
+    expression = expression.replace("20p", "20e-12").replace("100p", "100e-12").replace("flo", repr(lo))
+    assert eval(expression, {"max": max, "min": min}) == pytest.approx(bound, rel=1e-9)
 
 
 @pytest.mark.parametrize("convergence, step, reltol", [(False, "1", "0.002"), (True, "0.5", "0.001")])

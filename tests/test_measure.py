@@ -258,6 +258,80 @@ def test_start_distance_without_rstn_rise_fails():
 
 
 # ------------------------------------------------------------------
+# Pair margin at the window's opening and end
+# ------------------------------------------------------------------
+
+WINDOW = 5 * PERIOD
+MARGIN = 0.2
+
+# Dips outside both spans: in reset between rstn's rise and the opening
+# edge, just after the opening span, mid-window, just before the end span,
+# and in the hold.
+OUTSIDE_DIPS = {"margin_m1": [(WINDOW - 0.3 * PERIOD, -0.2), (WINDOW + 16 * PERIOD, -0.1)],
+                "margin_m2": [(WINDOW + 2.4 * PERIOD, -0.05), (WINDOW + 29.6 * PERIOD, -0.05),
+                              (WINDOW + 32.5 * PERIOD, -0.3)]}
+OPENING_DIPS = {"margin_m1": [(WINDOW + 0.9 * PERIOD, 0.034)], "margin_m2": [(WINDOW + 1.5 * PERIOD, 0.05)]}
+END_DIPS     = {"margin_m1": [(WINDOW + 30.4 * PERIOD, 0.12)], "margin_m2": [(WINDOW + 31 * PERIOD, 0.094)]}
+
+
+def margin_record(dips=None, holds=((12.5e-3, -40e-3),)):
+    """A record whose pair margins sit at MARGIN but for 2 ns wide dips to the levels given."""
+    record = signal_record(holds=holds)
+    time = record["time"]
+    for column in measure.PAIR_COLUMNS:
+        margin = np.full_like(time, MARGIN)
+        for listed in (OUTSIDE_DIPS, OPENING_DIPS, END_DIPS, dips or {}):
+            for at, level in listed.get(column, []):
+                dip = level + (MARGIN - level) * np.abs(time - at) / 1e-9
+                margin = np.minimum(margin, dip)
+        record[column] = margin
+    return record
+
+
+def test_pair_margins_over_the_opening_and_end():
+    assert measure.pair_margins(margin_record()) == pytest.approx((0.034, 0.094), abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.045), (0.045, 0.03)])
+def test_pair_margins_take_the_thinner_device(first, second):
+    dips = {"margin_m1": [(WINDOW + 1.8 * PERIOD, first), (WINDOW + 30.2 * PERIOD, second + 0.04)],
+            "margin_m2": [(WINDOW + 0.6 * PERIOD, second), (WINDOW + 31.6 * PERIOD, first + 0.04)]}
+    opening, end = measure.pair_margins(margin_record(dips))
+    assert opening == pytest.approx(0.03, abs=1e-9)
+    assert end == pytest.approx(0.07, abs=1e-9)
+
+
+def test_pair_margins_read_between_samples():
+    """A span edge between samples reads the margin there, not at the next sample inside."""
+    record = margin_record()
+    opens = measure.window_start(record)
+    assert 0.2 < np.mod(opens, STEP) / STEP < 0.8
+    record["margin_m1"] = np.where(record["time"] < opens, -0.5, MARGIN)
+    opening, _ = measure.pair_margins(record)
+    share = np.mod(opens, STEP) / STEP
+    assert opening == pytest.approx(-0.5 + share * (MARGIN + 0.5), abs=1e-6)
+
+
+def test_pair_margins_keep_their_sign():
+    dips = {"margin_m2": [(WINDOW + 1.5 * PERIOD, -0.04)]}
+    assert measure.pair_margins(margin_record(dips))[0] == pytest.approx(-0.04, abs=1e-9)
+
+
+def test_pair_margins_of_a_record_that_stops_in_the_window_fail():
+    record = margin_record()
+    keep = record["time"] < WINDOW + 31 * PERIOD
+    with pytest.raises(MeasurementError, match="ends before window cycle 32"):
+        measure.pair_margins({name: values[keep] for name, values in record.items()})
+
+
+def test_pair_margins_without_rstn_rise_fail():
+    record = margin_record()
+    record["rstn"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasurementError):
+        measure.pair_margins(record)
+
+
+# ------------------------------------------------------------------
 # Compression
 # ------------------------------------------------------------------
 
@@ -488,10 +562,15 @@ def test_modes_bench_with_garbled_sels_exits_non_zero(tmp_path):
     assert result.stdout == ""
 
 
-def write_crossing(folder, names=("on_50mhz.dat", "on_2500mhz.dat", "quiet.dat")):
-    holds = {"on_50mhz.dat": -46e-3, "on_2500mhz.dat": 30e-3, "quiet.dat": -0.4e-3}
+CROSSING_NAMES = ("on_50mhz.dat", "on_2500mhz.dat", "quiet.dat", "ripple_000.dat", "ripple_090.dat")
+CROSSING_HOLDS = {"on_50mhz.dat": -46e-3, "on_2500mhz.dat": 30e-3, "quiet.dat": -0.4e-3,
+                  "ripple_000.dat": -0.1e-3, "ripple_090.dat": 0.0}
+
+
+def write_crossing(folder, names=CROSSING_NAMES, dips=None):
     for name in names:
-        write_case(folder, name, (holds[name], 0.0))
+        record = margin_record((dips or {}).get(name, {}), holds=((CROSSING_HOLDS[name], 0.0),))
+        write_record(folder / name, record)
 
 
 def test_crossing_bench(tmp_path):
@@ -501,15 +580,40 @@ def test_crossing_bench(tmp_path):
     assert figures(result.stdout) == {"on_50mhz_mv": pytest.approx(46.0, abs=1e-4),
                                       "on_2500mhz_mv": pytest.approx(30.0, abs=1e-4),
                                       "offset_mv": pytest.approx(-0.4, abs=1e-4),
+                                      "psr_mv": pytest.approx(0.5, abs=1e-4),
+                                      "pair_opening_margin": pytest.approx(0.034, abs=1e-6),
+                                      "pair_end_margin": pytest.approx(0.094, abs=1e-6),
                                       "start_mv": pytest.approx(3.0, abs=1e-6)}
 
 
-def test_crossing_bench_without_quiet_case_exits_non_zero(tmp_path):
-    write_crossing(tmp_path, names=("on_50mhz.dat", "on_2500mhz.dat"))
+@pytest.mark.parametrize("thin, other", [("ripple_090.dat", "on_50mhz.dat"), ("on_50mhz.dat", "ripple_090.dat")])
+def test_crossing_bench_takes_the_thinnest_case(tmp_path, thin, other):
+    dips = {thin: {"margin_m2": OPENING_DIPS["margin_m2"] + [(WINDOW + 1.2 * PERIOD, 0.021)]},
+            other: {"margin_m1": END_DIPS["margin_m1"] + [(WINDOW + 30.5 * PERIOD, 0.062)]}}
+    write_crossing(tmp_path, dips=dips)
+    result = run_measure("crossing", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["pair_opening_margin"] == pytest.approx(0.021, abs=1e-6)
+    assert values["pair_end_margin"] == pytest.approx(0.062, abs=1e-6)
+
+
+@pytest.mark.parametrize("missing", ["quiet.dat", "ripple_000.dat", "ripple_090.dat"])
+def test_crossing_bench_without_a_zero_case_exits_non_zero(tmp_path, missing):
+    write_crossing(tmp_path, names=[name for name in CROSSING_NAMES if name != missing])
     result = run_measure("crossing", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "quiet.dat" in result.stderr
+    assert missing in result.stderr
+
+
+def test_crossing_bench_without_pair_margins_exits_non_zero(tmp_path):
+    write_crossing(tmp_path)
+    write_case(tmp_path, "on_2500mhz.dat", (CROSSING_HOLDS["on_2500mhz.dat"], 0.0))
+    result = run_measure("crossing", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "on_2500mhz.dat" in result.stderr and "margin_m1" in result.stderr
 
 
 def write_p1db(folder, deficits, sign=1):

@@ -113,7 +113,8 @@ destroy all
 
 * ----------------------------------------------- edge and peak, both ends ---
 * Margins are V_DS less PSP's own saturation voltage (vsat = vds - vdss).
-* The p side stands for both, since the bench is symmetric.
+* The p side stands for both, since the bench is symmetric. The series
+* switch is in triode over the window, so its margin is negative.
 set code_name = edge
 foreach code $&edge $&peak
   set place = start
@@ -132,6 +133,8 @@ foreach code $&edge $&peak
     let pair_margin     = @n.xcore.xpair.xm1.nsg13_lv_pmos[vsat]
     let fold_node       = v(xcore.xp)
     let sink_vds        = @n.xcore.xfold.xmwp.nsg13_lv_nmos[vds]
+    let switch_vds      = @n.xcore.xfold.xmcp.nsg13_lv_nmos[vds]
+    let switch_margin   = @n.xcore.xfold.xmcp.nsg13_lv_nmos[vsat]
     let windowed_ua     = 1e6 * @n.xcore.xfold.xmwp.nsg13_lv_nmos[ids]
     let windowed_vdsat  = @n.xcore.xfold.xmwp.nsg13_lv_nmos[vdss]
     let windowed_margin = @n.xcore.xfold.xmwp.nsg13_lv_nmos[vsat]
@@ -152,6 +155,8 @@ foreach code $&edge $&peak
     echo "{$code_name}_{$place}_pair_margin = $&pair_margin"
     echo "{$code_name}_{$place}_fold_node = $&fold_node"
     echo "{$code_name}_{$place}_sink_vds = $&sink_vds"
+    echo "{$code_name}_{$place}_switch_vds = $&switch_vds"
+    echo "{$code_name}_{$place}_switch_margin = $&switch_margin"
     echo "{$code_name}_{$place}_windowed_ua = $&windowed_ua"
     echo "{$code_name}_{$place}_windowed_vdsat = $&windowed_vdsat"
     echo "{$code_name}_{$place}_windowed_margin = $&windowed_margin"
