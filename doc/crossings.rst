@@ -49,15 +49,32 @@ benches/blocks/blocks.toml       gm_code       tail current and pair gm at every
 benches/blocks/blocks.toml       review_op     core operating points at the edge and peak codes
 benches/blocks/blocks.toml       review_ac     fold-node share at 2.4 and 2.5 GHz, follower gain
 benches/blocks/blocks.toml       review_filter tail filter corner at every sel
-benches/crossings_circuit.toml   crossing      whole circuit, three single cases
+benches/crossings_circuit.toml   crossing      whole circuit, five single cases, pair margins
 ================================ ============= ==================================================
 
 The crossing bench is the shortest whole-circuit run. It holds the band
 bench's case at RF phase 45 degrees with a 50 MHz and a 2.5 GHz LO
-(on_50mhz_mv, on_2500mhz_mv) and the zero bench's quiet case at 2.4 GHz
-(offset_mv, without mismatch), each at sel 0 and a 4 MHz window. review_op
-and review_ac take their codes from the coefficient table (edge code 2,
-peak code 31).
+(on_50mhz_mv, on_2500mhz_mv) and the zero bench's quiet case and two ripple
+cases at 2.4 GHz (offset_mv without mismatch, and psr_mv), each at sel 0
+and a 4 MHz window. The ripple cases put 30 mV at 50 MHz on VDD, at 0 and
+90 degrees. They run at the quiet case's step bound rather than the zero
+bench's wider one, so that psr_mv compares runs on the same steps.
+
+Every case of the crossing bench also records the saturation margin of
+both pair devices (V_SD less the model's saturation voltage) at each time
+step. The devices are read by their schematic names, so the bench runs on
+the core's schematic (``crossing_args_crossing = --schematic``), and a run
+on the extracted core fails. pair_opening_margin is the smallest margin of
+either device over the window's first two clock cycles, from the first
+rising clock edge after rst_n rises, and pair_end_margin the same over the
+window's last two cycles. Each is the smallest over all five cases, the
+ripple cases included. Because they come from the transient, they include
+the swing at the LO rate that an operating point leaves out.
+
+review_op and review_ac take their codes from the coefficient table (edge
+code 2, peak code 31). review_op also prints the V_DS and saturation margin
+of the fold's series switches, which are in triode over the window at every
+corner.
 
 The figures below come from ``make crossings`` with
 CROSSINGS_OUT=build/work/modes/crossings2 and CROSSING_JOBS=2, on the
@@ -340,39 +357,41 @@ opens and 0.013 V at its end, while every other corner kept at least
 
 The sections above were run before the quad, the followers and the fold
 sinks took their final sizes and before the core was drawn. ``make
-crossings`` was run again on the final design (CROSSINGS_OUT=
-build/work/crossings_final, CROSSING_JOBS=3), with the whole circuit and
-``review_ac`` on the extracted core, and ``review_op`` and ``review_filter``
-on the core's schematic, because they read devices by their schematic
-names. The main figures are listed below.
-
-These runs were made while ngspice still held the truncation tolerance at 1
-in the case decks (before they set ``xtrtol``; see the failure note on the
-extracted core's run time). The tone and band benches at typical moved by
-0.3% with that change.
+crossings`` was run again on the assembled core's design (CROSSINGS_OUT
+build/crossings, CROSSING_JOBS=3). The crossing bench and ``review_op`` and
+``review_filter`` run on the core's schematic, because they read devices by
+their schematic names, and ``review_ac`` on the five leaves as drawn, wired
+with ammeters in the pair's drains. The crossing bench's five cases took
+915 s of CPU over the five corners. The main figures are listed below.
 
 =================================== ======= ============== ============ ============= ============
 Figure                              typical slow_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
 =================================== ======= ============== ============ ============= ============
-output, 50 MHz LO (mV)              47.53   52.43          42.83        54.58         41.59
-output, 2.5 GHz LO (mV)             36.85   41.42          31.14        44.21         29.38
-offset without mismatch (mV)        0.099   0.091          0.104        0.118         0.082
-loads under VDD at the start (mV)   2.63    2.57           2.47         2.99          2.20
+output, 50 MHz LO (mV)              47.27   52.09          42.70        54.51         41.34
+output, 2.5 GHz LO (mV)             40.26   45.29          34.44        48.28         32.47
+offset without mismatch (mV)        0.012   0.010          0.013        0.013         0.010
+ripple figure, 30 mV at 50 MHz (uV) 0.038   0.032          0.050        0.042         0.031
+loads under VDD at the start (mV)   3.00    2.93           2.81         3.49          2.49
+pair margin, window opening (V)     +0.217  +0.418         +0.011       +0.250        +0.172
+pair margin, window end (V)         +0.236  +0.434         +0.035       +0.269        +0.189
 tail margin, peak code (V)          +0.062  +0.094         +0.024       +0.029        +0.093
-pair margin, end of window (V)      +0.290  +0.482         +0.094       +0.313        +0.254
-windowed sink margin, peak (V)      +0.187  +0.208         +0.142       +0.081        +0.273
-fixed sink margin, peak (V)         +0.212  +0.231         +0.170       +0.100        +0.305
-quad margin, end of window (V)      +0.271  +0.481         +0.059       +0.276        +0.266
-quad common-mode current (uA)       50.4    49.7           50.4         43.2          55.6
+windowed sink margin, peak (V)      +0.183  +0.203         +0.139       +0.080        +0.265
+fixed sink margin, peak (V)         +0.208  +0.226         +0.167       +0.099        +0.297
+series switch drop, peak (V)        0.178   0.110          0.267        0.239         0.139
+quad margin, end of window (V)      +0.270  +0.479         +0.057       +0.276        +0.263
 end-of-window level (V)             0.923   1.046          0.803        0.839         1.017
-pair gm, peak code (mS)             1.036   1.193          0.895        1.087         0.984
-eta at 2.5 GHz                      0.641   0.624          0.631        0.667         0.581
+eta at 2.5 GHz (leaves)             0.641   0.624          0.631        0.667         0.581
 follower gain                       0.866   0.876          0.856        0.868         0.864
 =================================== ======= ============== ============ ============= ============
 
-No block stops working at the crossings, and every device of the core stays
-saturated. The lowest output is 29.38 mV at fast_hot_wcs and 2.5 GHz, 18%
-over the specification's 25 mV. The thinnest margins are the tail at
-fast_hot_low and slow_cold_bcs (+0.024 and +0.029 V) and the quad at the end
-of the window at fast_hot_low (+0.059 V), where the end-of-window level of
-0.803 V keeps 0.053 V over the 0.75 V floor.
+No block stops working at the crossings. The windowed fold sinks keep at
+least +0.080 V of saturation margin (slow_cold_bcs, peak code), because the
+quad at 32/0.3 um holds the fold node 0.46 V or more over VSS there. The
+fold's series switches drop 0.110 to 0.267 V at the peak code and sit in
+triode at every corner, as switches. The thinnest point is the pair as the
+window opens at fast_hot_low (ff, 1.08 V, 85 C), +0.011 V in the ripple
+cases at the supply's trough and +0.034 V in the 2.5 GHz tone case, against
++0.035 V at the window's end. The ripple cases at that corner move the held
+output by 0.050 uV, as at the other corners. The lowest output is 32.47 mV
+at fast_hot_wcs and 2.5 GHz on the schematic core. The sign-off rows at the
+three sign-off corners hold the extracted figures.

@@ -32,11 +32,13 @@ III and IV), with the fold made directly at the quad's sources.
 
 Every figure below names its run and its view. The views are:
 
-- extracted core: the tail mirror, pair, fold sinks, quad and reset switches
-  from their drawn layouts, extracted by Magic (capacitance only), with the
-  DAC, filter, loads, buffer, bias, termination and drivers from their
-  schematics. The sign-off reads a row on this view as met on the schematic,
-  because blocks outside the core are not drawn.
+- assembled core: the tail mirror, pair, fold sinks, quad and reset switches
+  placed and routed as one drawn cell (section 7), whose flattened
+  extraction by Magic (capacitance only) holds the five leaves and the
+  wiring between them, with the DAC, filter, loads, buffer, bias,
+  termination and drivers from their schematics. The sign-off reads a row on
+  this view as met on the schematic, because the blocks outside the core are
+  not drawn, and the tables below use its words.
 - model: the Python model of section 5, whose parameters come from block
   runs of the same corner on the same netlists.
 - RTL and flow: the sequencer in Icarus, and routed by the OpenROAD flow.
@@ -97,59 +99,66 @@ fast_hot: ff with bcs passives, 1.32 V, 85 C), at a 2.4 GHz LO, sel 0 and a
 4 MHz window unless the row names another. On-frequency figures take the
 largest output of four RF phases 45 degrees apart, and the off-frequency
 figure the largest of four start phases. The results are listed below, each
-the worst over the corners named.
+the worst over the corners named. The last column gives the sign-off's own
+words.
 
-===================================== ==================================== =============== ============ ================ =====================
-Row                                   Figure                               Limit           Corners      View             Result
-===================================== ==================================== =============== ============ ================ =====================
-function_typical (band)               36.73 mV at 2.5 GHz                  at least 25 mV  typical      extracted core   met
-function (band, 0.05 and 2.5 GHz)     32.56 mV (fast_hot, 2.5 GHz)         at least 25 mV  every        extracted core   met
-gain (tone)                           33.52 mV (fast_hot)                  at least 25 mV  every        extracted core   met
-rejection (tone, 10 MHz off)          21.88 dB (slow_cold)                 at least 19 dB  every        extracted core   met
-supply_rejection (zero)               7.3e-4 mV (slow_cold)                at most 3 mV    every        extracted core   met
-supply_rejection_mismatch (zero)      0.140 mV (worst of 20 samples)       at most 3 mV    typical      extracted core   met
-offset (zero, 3 sigma)                -6.9 to +9.4 mV                      within 12 mV    typical      extracted core   met
-dynamic_range (model)                 66.91 dB (fast_hot)                  at least 44 dB  every        model            met
-power (frame)                         0.448 mW                             at most 1.5 mW  typical      extracted core   met
-model_agreement (tone)                -1.12% (fast_hot)                    within 10%      every        model            met
-dynamic_range_1mhz (model, stretch)   72.25 dB (fast_hot)                  at least 50 dB  every        model            met
-compression (p1db, stretch)           -9.58 dBm (slow_cold)                at least -12    every        extracted core   met
-logic_bench                           0 failures                           0               one          RTL              met
-logic_reset                           0 unknown output bits                0               one          RTL              met
-logic_setup_slack                     1.329 ns (slow Liberty corner)       at least 0      slow, fast   flow             met
-logic_hold_slack                      0.182 ns (fast Liberty corner)       at least 0      slow, fast   flow             met
-logic_route                           0 violations                         0               one          flow             met
-modes_output (own row)                46.88 mV (fast_hot, 50 MHz)          at least 25 mV  every        extracted core   met
-modes_agreement (own row)             +0.53% (typical, 50 MHz)             within 10%      every        extracted core   met
-===================================== ==================================== =============== ============ ================ =====================
+===================================== ==================================== =============== ============ ================== =====================
+Row                                   Figure                               Limit           Corners      View               Result
+===================================== ==================================== =============== ============ ================== =====================
+function_typical (band)               36.26 mV at 2.5 GHz                  at least 25 mV  typical      assembled core     met on the schematic
+function (band, 0.05 and 2.5 GHz)     31.82 mV (fast_hot, 2.5 GHz)         at least 25 mV  every        assembled core     met on the schematic
+gain (tone)                           32.69 mV (fast_hot)                  at least 25 mV  every        assembled core     met on the schematic
+rejection (tone, 10 MHz off)          21.95 dB (slow_cold)                 at least 19 dB  every        assembled core     met on the schematic
+supply_rejection (zero)               7.2e-4 mV (slow_cold)                at most 3 mV    every        assembled core     met on the schematic
+supply_rejection_mismatch (zero)      0.142 mV (worst of 20 samples)       at most 3 mV    typical      assembled core     met on the schematic
+offset (zero, 3 sigma)                -7.4 to +9.7 mV                      within 12 mV    typical      assembled core     met on the schematic
+dynamic_range (model)                 66.80 dB (fast_hot)                  at least 44 dB  every        model              met on the schematic
+power (frame)                         0.448 mW                             at most 1.5 mW  typical      assembled core     met on the schematic
+model_agreement (tone)                -1.14% (fast_hot)                    within 10%      every        model              met on the schematic
+dynamic_range_1mhz (model, stretch)   72.12 dB (fast_hot)                  at least 50 dB  every        model              met on the schematic
+compression (p1db, stretch)           -9.54 dBm (slow_cold)                at least -12    every        assembled core     met on the schematic
+logic_bench                           0 failures                           0               one          RTL                met
+logic_reset                           0 unknown output bits                0               one          RTL                met
+logic_setup_slack                     1.329 ns (slow Liberty corner)       at least 0      slow, fast   flow               met
+logic_hold_slack                      0.182 ns (fast Liberty corner)       at least 0      slow, fast   flow               met
+logic_route                           0 violations                         0               one          flow               met
+modes_output (own row)                46.92 mV (fast_hot, 50 MHz)          at least 25 mV  every        assembled core     met on the schematic
+modes_agreement (own row)             +0.56% (typical, 50 MHz)             within 10%      every        assembled core     met on the schematic
+function_pre_layout (own row)         30.98 mV (fast_hot, 2.5 GHz)         at least 25 mV  every        core, pre_layout=1 met on the schematic
+===================================== ==================================== =============== ============ ================== =====================
 
-Every figure comes from the CI sign-off run. The planted faults of the same
-run were each caught: the reset switches on the hold line (function_typical),
-the quad's gates both on lo_p (dynamic_range, 2.4 to 4.1 dB), a 31-cycle
-window in the sequencer (logic_bench, 46 failures) and a pair dummy on the
-input in the drawn pair (LVS). The sign-off prints each
-transistor row as met on the schematic, because the blocks outside the core
-are schematics. The compression search of the p1db bench stops at -8 dBm, and
+Every figure comes from the CI sign-off run. function_pre_layout is the
+project's stand-in for a limit of the sign-off's extraction, which gives
+every extracted device pre_layout=0 and so drops the gate-to-contact
+capacitance that Magic does not extract either: it repeats the band bench
+at 2.5 GHz with the assembled core's devices at pre_layout=1, and the
+pending list carries the item. The planted faults of the same CI run were each
+caught: the reset switches' gate drawn onto the hold line
+(function_typical), the quad's gate tracks both drawn onto lo_p
+(dynamic_range), a 31-cycle window in the sequencer (logic_bench), a pair
+dummy on the input in the drawn pair (LVS) and two quad units swapped
+(placement check). The compression search of the p1db bench stops at -8 dBm, and
 at typical and fast_hot the gain had not fallen 1 dB there. The same run gave
 these figures at each corner.
 
 ========================================== ========== ========== ==========
 Figure (bench, view)                       typical    slow_cold  fast_hot
 ========================================== ========== ========== ==========
-Output, 50 MHz LO (band, extracted core)   65.1 mV    66.0 mV    64.3 mV
-Output, 2.5 GHz LO (band, extracted core)  36.7 mV    40.7 mV    32.6 mV
-Output, 2.4 GHz LO (tone, extracted core)  37.8 mV    41.0 mV    33.5 mV
-Output 10 MHz off (tone, extracted core)   2.93 mV    3.30 mV    2.49 mV
-Rejection (tone, extracted core)           22.2 dB    21.9 dB    22.6 dB
-Supply figure, 50 MHz ripple (zero)        6.6e-4 mV  7.3e-4 mV   6.6e-4 mV
-Dynamic range, 4 MHz (model)               67.83 dB   67.94 dB   66.91 dB
-Dynamic range, 1 MHz (model)               73.21 dB   73.32 dB   72.25 dB
+Output, 50 MHz LO (band, assembled core)   65.0 mV    66.0 mV    64.2 mV
+Output, 2.5 GHz LO (band, assembled core)  36.3 mV    40.2 mV    31.8 mV
+Same at pre_layout=1 (band_pre_layout)     35.5 mV    39.2 mV    31.0 mV
+Output, 2.4 GHz LO (tone, assembled core)  36.9 mV    40.5 mV    32.7 mV
+Output 10 MHz off (tone, assembled core)   2.86 mV    3.24 mV    2.42 mV
+Rejection (tone, assembled core)           22.2 dB    21.9 dB    22.6 dB
+Supply figure, 50 MHz ripple (zero)        6.7e-4 mV  7.2e-4 mV  6.7e-4 mV
+Dynamic range, 4 MHz (model)               67.73 dB   67.94 dB   66.80 dB
+Dynamic range, 1 MHz (model)               73.09 dB   73.30 dB   72.12 dB
 ========================================== ========== ========== ==========
 
 A supply ripple near the LO frequency mixes into the window's band. At
-typical (``make ripple-sweep``, extracted core) the figure is 1.3e-3 mV or
-less from 1 MHz to 2 GHz, 0.030 mV at 2.39 GHz and 0.309 mV at 2.4 GHz, the
-LO frequency itself, still a tenth of the 3 mV limit.
+typical (``make ripple-sweep``, assembled core) the figure is 1.1e-3 mV or
+less from 1 MHz to 2 GHz, 0.022 mV at 2.39 GHz and 0.232 mV at 2.4 GHz, the
+LO frequency itself, under a tenth of the specification's 3 mV.
 
 5 Model
 -------
@@ -172,9 +181,11 @@ block runs of each corner give:
 ================= ==================================================================
 Parameter         Block run
 ================= ==================================================================
-gm(code)          pair gm at all 32 codes, .ac with the quad and loads in place
+gm(code)          pair gm at all 32 codes, .ac with the quad and loads in place, on the
+                  drawn leaves wired with ammeters in the pair's drains
 c(code)           mean differential quad current over 20 LO periods for RF phases of 0
-                  and 90 degrees, LO switching, loads pinned, at the window's edge code,
+                  and 90 degrees, LO switching, loads pinned, on the assembled core,
+                  at the window's edge code,
                   the code a quarter in and the peak code; other codes take the share
                   c/gm interpolated in gm
 g_leak            the same run with no RF and the loads split by 40 mV
@@ -198,16 +209,16 @@ phases, 2.4 GHz LO).
 =========== ================== ============= ==========
 Corner      Transistors (tone) Model         Error
 =========== ================== ============= ==========
-typical     37.82 mV           37.53 mV      -0.75%
-slow_cold   41.01 mV           40.67 mV      -0.81%
-fast_hot    33.52 mV           33.15 mV      -1.12%
+typical     36.93 mV           36.65 mV      -0.75%
+slow_cold   40.54 mV           40.23 mV      -0.76%
+fast_hot    32.69 mV           32.32 mV      -1.14%
 =========== ================== ============= ==========
 
 ``make convergence CONVERGENCE_BENCHES=model`` ran the model bench at
 typical with the conversion runs' step and reltol halved: the largest change
 of any figure was 0.022%. Over the LO range the model stays within 3% of the
 transistor points at typical (section 9). The model's rejection of a tone
-10 MHz off the LO (``make spectra``) is 22.33, 21.91 and 22.68 dB at
+10 MHz off the LO (``make spectra``) is 22.30, 21.99 and 22.66 dB at
 typical, slow_cold and fast_hot, against 22.2, 21.9 and 22.6 dB in the tone
 bench.
 
@@ -234,21 +245,21 @@ The estimates of the CI run's model bench are below (rms at the IF port).
 ================================ ========== ========== ==========
 Figure (model, estimate)         typical    slow_cold  fast_hot
 ================================ ========== ========== ==========
-Window noise, 4 MHz              35.1 uV    30.2 uV    40.1 uV
+Window noise, 4 MHz              34.1 uV    29.4 uV    38.9 uV
 Buffer noise, 4 MHz              40.1 uV    35.3 uV    45.9 uV
 Reset kT/C, 4 MHz                10.9 uV    9.6 uV     12.6 uV
-Total noise, 4 MHz               54.4 uV    47.4 uV    62.2 uV
-Noise floor (input), 4 MHz       -76.8 dBm  -78.7 dBm  -74.5 dBm
+Total noise, 4 MHz               53.8 uV    46.9 uV    61.5 uV
+Noise floor (input), 4 MHz       -76.7 dBm  -78.7 dBm  -74.4 dBm
 1 dB compression input           -8.9 dBm   -10.7 dBm  -7.6 dBm
-Dynamic range, 4 MHz             67.8 dB    67.9 dB    66.9 dB
-Total noise, 1 MHz               29.9 uV    26.1 uV    34.3 uV
-Noise floor (input), 1 MHz       -82.1 dBm  -84.0 dBm  -79.9 dBm
-Dynamic range, 1 MHz             73.2 dB    73.3 dB    72.3 dB
+Dynamic range, 4 MHz             67.7 dB    67.9 dB    66.8 dB
+Total noise, 1 MHz               29.6 uV    25.9 uV    34.0 uV
+Noise floor (input), 1 MHz       -82.0 dBm  -84.0 dBm  -79.7 dBm
+Dynamic range, 1 MHz             73.1 dB    73.3 dB    72.1 dB
 ================================ ========== ========== ==========
 
 The input powers are the available power of the 50 ohm source. The model's
 compression input at slow_cold (-10.7 dBm) lies 1.1 dB under the p1db
-bench's -9.58 dBm on transistors, and at the other corners both are above
+bench's -9.54 dBm on transistors, and at the other corners both are above
 -8 dBm, so the model's law is the more cautious one. At 1 MHz the window is
 four times longer on four times the load, which halves the window's noise
 and the reset noise, and the buffer noise falls because the read-out cycle
@@ -266,9 +277,38 @@ inverters on VDD. The sequencer's own power is listed apart in section 8.
 7 Area
 ------
 
-The areas below come from the drawn leaves (CI run of each leaf's
-configuration), from the flow, and from ``make mim-area``, which sums the
-cap_cmim area of the netlist.
+The core is drawn by ``layout/core.tcl`` as five leaves and one assembled
+cell that places them about the pair's axis and routes them. From the top
+edge down it holds the reset switches, the tail mirror, the fold sinks
+turned over so that their series switches face the pair, the pair, and the
+quad turned over so that its LO tracks face the bottom edge. The fold nodes
+run in metal4, xp on the left and xn on the right as mirror images, from
+the fold's switch row through the pair to the quad. The outputs leave the
+quad on the side away from its LO tracks, the LO lines enter at the bottom
+edge, and every port ends at the cell's edge. A p+ ring on VSS surrounds
+the cell, and each leaf has its own substrate or well ring.
+
+The extraction of the assembled core (``make coupling``) gives the wiring
+capacitance of the matched nets below.
+
+================================== ============ =============================================
+Figure                             Value        Meaning in offset (zero bench, typical)
+================================== ============ =============================================
+xp, xn to every other net          18.23 fF,    0.08 fF apart, under 0.1 uV (2 fF more on xp
+                                   18.15 fF     moved the output by 0.0017 mV)
+xp to xn                           0.90 fF      common to both sides
+out_p, out_n to every other net    42.34 fF,    0.05 fF apart on 50 pF loads, under 1 uV
+                                   42.39 fF
+out_p to out_n                     14.38 fF     common to both sides
+lo_p to xp, to xn                  0.629 fF,    LO charge into xp less that into xn: 0.0069
+                                   0.622 fF     fF, 0.08 mV at 11.9 mV per fF (0.2 fF more
+lo_n to xp, to xn                  0.610 fF,    from lo_p to xp moved the output from 0.09 to
+                                   0.610 fF     2.48 mV)
+================================== ============ =============================================
+
+The areas below come from the drawn cells (CI run of each configuration),
+from the flow, and from ``make mim-area``, which sums the cap_cmim area of
+the netlist.
 
 ========================================== ============== ==================================
 Part                                       Area           Source
@@ -278,7 +318,8 @@ pair (drawn)                               223 um2        leaf layout
 fold sinks (drawn)                         1,101 um2      leaf layout
 quad (drawn)                               309 um2        leaf layout
 reset switches (drawn)                     279 um2        leaf layout
-drawn core, five leaves                    3,119 um2      sum of the leaves
+five core leaves                           3,119 um2      sum of the leaves
+assembled core (drawn)                     6,200 um2      core layout, 53.1 x 116.8 um
 sequencer core                             9,435 um2      flow (3,059 um2 of cells)
 MIM of the whole IP                        274,928 um2    make mim-area
 whole IP, estimate                         about 0.29 mm2 MIM, core and sequencer, no routing
@@ -329,7 +370,7 @@ ripple-sweep`` write.
 .. figure:: output_lo.png
 
    Output for a -20 dBm on-frequency tone against LO frequency: transistor
-   points at typical (``make lo-sweep``, extracted core) and the model at
+   points at typical (``make lo-sweep``, assembled core) and the model at
    each corner (``make spectra``).
 
 .. figure:: response_offset.png
@@ -341,29 +382,35 @@ ripple-sweep`` write.
 .. figure:: gm_window.png
 
    Pair gm over the window's 32 cycles, from each corner's gm against tail
-   code (block run of ``make spectra``, extracted core) and the coefficient
+   code (block run of ``make spectra``, drawn leaves) and the coefficient
    table, against the ideal 0.75 - 0.25 cos.
 
 .. figure:: supply_ripple.png
 
    Output change for a 30 mV peak supply ripple against its frequency, up
    to the 2.4 GHz LO, no RF input, transistors at typical
-   (``make ripple-sweep``, extracted core).
+   (``make ripple-sweep``, assembled core).
 
 .. figure:: core_layout.png
 
-   The drawn core leaves (``make layout-plot``).
+   The assembled core, with the leaves named on the right (``make
+   layout-plot``).
 
 10 Not measured
 ---------------
 
 The following were not measured.
 
-- The whole IP is not drawn. Only the five core leaves are laid out and
-  extracted, one by one, and the wiring between them is not drawn, so every
-  transistor figure is read on the extracted leaves joined by ideal wires.
-  The extracted devices lack their gate-to-contact capacitance (the
-  sign-off's extraction sets pre_layout=0).
+- The whole IP is not drawn. Only the core is laid out and extracted, with
+  the wiring between its leaves. The DAC, filter, loads, buffer, bias,
+  termination and drivers are schematics, and the wiring between them and
+  the core is not drawn.
+- The sign-off's extraction gives the extracted devices pre_layout=0, which
+  leaves out their gate-to-contact capacitance. Only the band bench at
+  2.5 GHz (function_pre_layout) and the core's own bench are also run at
+  pre_layout=1.
+- The crossing corners (ss with bcs passives, ff at 1.08 V and the others)
+  run outside CI, on the core's schematic (``make crossings``).
 - Noise in a transient: every noise figure is an estimate from .noise.
 - Supply rejection above 50 MHz and the output against LO frequency at
   slow_cold and fast_hot on transistors: the sweeps ran at typical only.

@@ -10,7 +10,8 @@ Design review
 
 The plan was checked against the requirements before design work, by working
 concrete cases through it (R1 to R5). The first whole circuit was then re-run
-from a clean clone and probed with single runs of its own decks (R6 to R11).
+from a clean clone and probed with single runs of its own decks (R6 to R11),
+and the drawn core was checked against its extraction (R12 to R16).
 The table below lists each fault with its failing case, its severity, the fix
 and the test or run that covers it.
 
@@ -23,8 +24,8 @@ R1   ss, 1.08 V, -20 C: a fixed rf_cm leaves the  rejection,     rf_cm from a di
                                                   slow_cold      max(0.75 V, X + 0.12 V); tail mirror         with VDD at 1.08 V; the tone bench at
                                                                  sized for saturation (120/0.5 um)            slow_cold
 R2   fast_hot: follower gain, termination,        gain and       budget written at the IF port; 150 uA peak   ``make review-ac``: share of the pair's
-     temperature and a 40 to 60 fF fold node      function at    tail; sink switches in series as cascodes;   current reaching the quad at 2.4 and
-     bring the output to 26 to 33 mV              fast_hot       fold node under 40 fF                        2.5 GHz, and follower gain, at typical and
+     temperature and a 40 to 60 fF fold node      function at    tail; sink switches in series with the       current reaching the quad at 2.4 and
+     bring the output to 26 to 33 mV              fast_hot       fold node; fold node under 40 fF             2.5 GHz, and follower gain, at typical and
                                                                                                               fast_hot; band and tone benches at fast_hot
 R3   150 to 160 whole-frame transients at 90 s    CI time        model compared inside the tone bench;        time of one whole-frame transient and of
      exceed the 30 minute CI aim                                 compression from three transients; planted   the whole CI run
@@ -48,9 +49,10 @@ R8   with R6 and R7 the output is 38.9 mV at      margin to      gain figures re
      2.5 GHz at every corner, margin that can     spend          part of the margin spent on a larger quad    ``make review-op`` and ``make review-ac``
      be traded for offset                                        (R9), at least 31 mV kept on the             at every corner for the gain budget
                                                                  schematic
-R9   20 samples at 2.4 GHz give about 16 mV at    breaks         quad 32/0.3 um (8 fingers), followers        ``make offset-budget`` (20 seeds, quiet
-     3 sigma against 12 mV; the quad's mismatch   offset         40/0.5 um, chosen from runs of the quad's    case, mismatch per block); the offset
-     sets it at every LO edge                                    share against the gain at fast_hot           row's 20-sample run, extracted
+R9   20 samples at 2.4 GHz give about 16 mV at    breaks         quad 32/0.3 um (4 fingers of 8 um),          ``make offset-budget`` (20 seeds, quiet
+     3 sigma against 12 mV; the quad's mismatch   offset         followers 40/0.5 um, chosen from runs of     case, mismatch per block); the offset
+     sets it at every LO edge                                    the quad's share against the gain at         row's 20-sample run, extracted
+                                                                 fast_hot
 R10  about 190 CPU-minutes of transients per CI   CI on a        LO and clock with tanh edges and no          CPU time of the whole CI run, recorded in
      run, where a CI machine can have 2 cores     2-core         breakpoints; no zero-input case in the band  the README with a line per bench
      and 120 minutes                              machine        and tone benches; a short start; the step
@@ -61,6 +63,25 @@ R11  rejection 19.94 dB at slow_cold against      rejection      coefficient tab
      19 dB with a synthetic table                 margin         run of gm against code; DAC base resized so  review-window``: gm over one window at
                                                                  no entry clips; filter corner 5.6 to 6.5     each corner against the ideal window
                                                                  times each bandwidth
+R12  the core drawn as five leaves with no cell   gain and       an assembled core cell that places the       the core's own configuration (DRC, LVS and a
+     that holds them, so the fold nodes, tail,    offset margins leaves about the pair's axis and routes      row on its RF current at 2.5 GHz); every row
+     feed, LO lines and outputs are ideal wires;                 them, xp and xn as mirror images and the LO  of the top configuration on its extraction;
+     about 0.21 fF of LO-to-fold-node imbalance                  lines on the far side of the quad; it        the wiring capacitance record (``make
+     would use the offset row's margin                           replaces the five leaves in every bench      coupling``)
+R13  the extraction gives every MOS pre_layout=0  gain margin    the sign-off's extraction cannot be changed: function_pre_layout (band bench, 2.5 GHz,
+     and Magic does not return the gate-to-                      a pending row starting with 'tool:', and a   every corner, pre_layout=1); the core's
+     contact capacitance, so eta and the gain                    project row standing in                      bench prints eta with both settings
+     read about 7% high
+R14  the quad drawn as M1 M1 M2 M2 or the pair as no check on    a placement check on Magic's extraction of   ``layout/placement.py`` in pytest, and the
+     A A B B leaves every figure and LVS          placement      each matched group: equal centroids and      planted fault quad_finger_swap in the core's
+     unchanged                                                   mirrored order                               configuration
+R15  the fold's series switches sit in triode for records        switches kept at 2/0.13 um and called series ``make crossings`` (crossings record,
+     the whole window but were called cascodes;                  switches; crossing bench prints the pair's   section 6), tests of the new figures
+     the pair's thinnest margin is at the                        margin at the window's opening and end and
+     window's opening at ff, 1.08 V, 85 C, where                 runs two ripple cases at every crossing
+     no ripple case ran; size comments off                       corner; comments mended
+R16  a supply tone near the LO mixes into the     datasheet      the datasheet's curve of output against      ``make ripple-sweep`` on the assembled core
+     window's band                                               ripple frequency runs to the 2.4 GHz LO
 ==== ============================================ ============== ============================================ ============================================
 
 2 Runs
@@ -181,10 +202,12 @@ fast_hot    160.8 uA  0.982   0.585   0.864     55.8 uA    0.279 V    1.016 V   
 The peak tail of slow_cold is taken at VDD 1.05 V, the others at their
 corner's VDD, and gm is in mS. The measured output is 6 to 9% under the
 prediction, about what the window's flattened top and the phase step of
-22.5 degrees leave out. The worst corner keeps 32.6 mV at 2.5 GHz with the
-core extracted, 30% over the specification's 25 mV, after the larger quad
-(R9) took about 3 mV of the schematic's margin and the extracted wiring
-about 4 mV more.
+22.5 degrees leave out. The worst corner kept 32.6 mV at 2.5 GHz with the
+five leaves extracted and joined by ideal wires, 30% over the
+specification's 25 mV, after the larger quad (R9) took about 3 mV of the
+schematic's margin and the extracted leaves about 4 mV more. On the
+assembled core (R12) the last CI run gave 31.8 mV, and 31.0 mV with the
+devices at pre_layout=1 (R13).
 
 **R9.** ``make offset-budget`` runs the zero bench's quiet case (typical,
 2.4 GHz) over the offset row's 20 seeds with the mismatch of one block
@@ -210,9 +233,10 @@ on the schematic, against the 9 mV aimed at. The same 20 seeds on the
 extracted core (fingers of 4 um in the quad) gave a sigma of 2.64 mV and a
 mean of -0.93 mV, 8.9 mV at 3 sigma. The quad sizes tried and their gain
 are in the failure note on the offset at 2.4 GHz. The offset row's own
-20-sample run in the last CI run (extracted core, fingers of 8 um in the
-quad, 30 ps step bound) gave -6.9 to +9.4 mV at 3 sigma about the mean,
-within the specification's 12 mV.
+20-sample run on the five extracted leaves (fingers of 8 um in the quad,
+30 ps step bound) gave -6.9 to +9.4 mV at 3 sigma about the mean, and on
+the assembled core in the last CI run -7.4 to +9.7 mV (mean +1.18 mV, sigma
+2.86 mV), within the specification's 12 mV.
 
 **R10.** A pulse LO cost 113 s of CPU a transient, a tanh LO and clock 65 s
 (scratch decks of the tone case at typical with the first sizing, see the
@@ -259,6 +283,83 @@ The filter's lag is under a sixth of a cycle, and the window's floor sits
 the top codes. Each corner's window rejects as well as the ideal one or
 better. The tone bench gave 22.2, 21.9 and 22.6 dB (typical, slow_cold,
 fast_hot) in the last CI run, over the 20.5 dB aimed at.
+
+**R12.** ``layout/core.tcl`` draws, after the five leaves, the cell core
+that places and routes them (section 7 of the datasheet), and the top
+configuration simulates its flattened extraction in every bench. The tone
+and model benches also list the tail mirror, pair, fold and quad, because
+the model's gm and transfer runs wire those leaves with ammeters in the
+pair's drains. The core's own configuration (``signoff/core.toml``) passed
+DRC (the kit's KLayout deck) and LVS, with an area of 6,200 um2, and its
+bench gave the figures below at 2.5 GHz and the peak code (DAC full scale
+into the mirror, lo_p high, outputs pinned 0.1 V under VDD). A copy of the
+pair, drawn from its own layout, follows the core's tail and fold nodes
+through ideal buffers, so its drain currents are the pair's own. share is
+the quad's current over the pair's current at 2.5 GHz, and eta, as in R2
+and R8, over the pair's gm at 10 MHz.
+
+=========== =========== ========== ========== ========== ============= =============
+Corner      Core gm,    Pair gm,   share,     eta,       eta, five     eta,
+            2.5 GHz     10 MHz     2.5 GHz    2.5 GHz    leaves (R2)   pre_layout=1
+=========== =========== ========== ========== ========== ============= =============
+typical     0.612 mS    0.974 mS   0.676      0.629      0.641         0.591
+slow_cold   0.675 mS    1.039 mS   0.705      0.650      0.661         0.610
+fast_hot    0.518 mS    0.907 mS   0.610      0.572      0.585         0.536
+=========== =========== ========== ========== ========== ============= =============
+
+The row core_gm holds the core's RF current at 2.5 GHz at 0.45 mS or more:
+the whole circuit gives about 58 mV of output per mS of it, so 25 mV takes
+0.43 mS. The routing took eta down by 0.011 to 0.013 against the leaves
+joined by ideal wires. ``make coupling`` reads the extraction's wiring
+capacitance: xp 18.23 fF and xn 18.15 fF to every other net, out_p
+42.34 fF and out_n 42.39 fF, 0.90 fF from xp to xn and 14.38 fF from out_p
+to out_n. lo_p reaches xp with 0.629 fF and xn with 0.622 fF, lo_n each
+with 0.610 fF, so the LO charge into xp exceeds that into xn by 0.0069 fF.
+The zero bench's quiet case at typical, run by hand on copies of the
+extracted netlist, gave 0.089 mV as drawn, 2.475 mV with 0.2 fF more from
+lo_p to xp (11.9 mV per fF, as R12 found) and 0.087 mV with 2 fF more from
+xp to VSS, so the drawn LO imbalance is worth about 0.08 mV and the
+fold-node imbalance well under 1 uV. Every row of the top configuration was
+met on the assembled core in the last CI run, the offset row included
+(R9).
+
+**R13.** function_pre_layout runs the band bench's four phases at 2.5 GHz
+on a copy of the netlist in which every extracted device has pre_layout=1
+(``benches/pre_layout.py``). It gave 35.5, 39.2 and 31.0 mV at typical,
+slow_cold and fast_hot, against 36.3, 40.2 and 31.8 mV at pre_layout=0, so
+the missing overlap capacitance costs about 2.6% of output. eta with both
+settings is in the table of R12. The pending list holds the sign-off's
+setting as an item whose reason starts with 'tool:'.
+
+**R14.** ``layout/placement.py`` extracts the tail mirror, pair, fold and
+quad with Magic and reads each device's fingers from the .ext files. For
+each matched group (the mirror's diode, tail and feed; the pair; the fold's
+series switches, windowed sinks with their diode, and fixed sinks; each half
+of the quad) the width-weighted centroids must agree and every finger,
+reflected about the group's centroid, must land on a finger of the same
+device, within 0.01 um (two steps of the 5 nm grid). All seven groups agree
+to 0.000 um. The planted fault quad_finger_swap draws the quad's xp half as
+M1 M1 M2 M2; it passes LVS, and the check fails it with the two centroids
+4.12 um apart.
+
+**R15.** The series switches stay at 2/0.13 um, because a wider switch
+would pass more of the sinks' drain capacitance to the fold node at
+2.5 GHz. No wider size was simulated. ``make
+crossings`` on the final design (section 6 of the crossing record) gives a
+drop of 0.110 to 0.267 V across them at the peak code and at least
++0.080 V of saturation margin in the windowed sinks (slow_cold_bcs). The
+pair's margin is thinnest as the window opens at fast_hot_low (ff, 1.08 V,
+85 C): +0.011 V in the ripple cases at the supply's trough and +0.034 V in
+the 2.5 GHz tone case, against +0.035 V at the window's end, and the ripple
+cases there move the held output by 0.050 uV. The size comments now give
+the mirror diode's 7.5 um fingers against the tail's 10 um, the fixed
+sinks' 41 to 46 uA, the case runner's step bound (20 ps from 1 GHz up, a
+fiftieth of the LO period down to 100 ps at 200 MHz and below), and the
+quad's 4 fingers of 8 um in the table above.
+
+**R16.** ``make ripple-sweep`` on the assembled core at typical gives
+1.1e-3 mV or less from 1 MHz to 2 GHz, 0.022 mV at 2.39 GHz and 0.232 mV at
+2.4 GHz, the LO frequency, where the datasheet's curve ends.
 
 3 Loops and start-up
 --------------------

@@ -25,39 +25,60 @@ The table holds every row of the specification and the project's own rows.
 The figures come from the last sign-off run of `.ci/run` on a clean clone
 (`signoff run signoff/bhanu.toml`, 4 MHz window, sel 0, 2.4 GHz LO unless
 the row names another), and each is the worst over the corners named. The
-core (tail mirror, pair, fold, quad and reset) is simulated from its
-extracted layout (capacitance only), and the DAC, filter, loads, buffer and
-drivers from their schematics; this is the view named "extracted core".
-While the blocks outside the core are schematics, the sign-off prints every
-transistor row as "met on the schematic". The model's rows use the model of
-`model/`, whose parameters come from block runs of the same corner on the
-same netlists, and its noise is an estimate from block .noise runs. The
-logic rows come from the sequencer's RTL in Icarus and from the OpenROAD
-flow. A row marked pending stands in `signoff/pending` with its reason. The
-datasheet (`doc/datasheet.rst`) holds the same results with the model's
-noise estimate, power, area and curves.
+core (tail mirror, pair, fold, quad and reset) is drawn as one assembled and
+routed cell, and every bench simulates its flattened extraction
+(capacitance only), which holds the leaves and the wiring between them. The
+DAC, filter, loads, buffer and drivers are simulated from their schematics.
+This view is named "assembled core". While the blocks outside the core are
+schematics, the sign-off reads every transistor and model row as "met on
+the schematic", and the Result column gives its words. The model's rows use
+the model of `model/`, whose parameters come from block runs of the same
+corner on the same netlists, and its noise is an estimate from block .noise
+runs. The logic rows come from the sequencer's RTL in Icarus and from the
+OpenROAD flow. A row marked pending stands in `signoff/pending` with its
+reason. The datasheet (`doc/datasheet.rst`) holds the same results with the
+model's noise estimate, power, area and curves.
 
-| Row                       | Figure                                   | Limit             | Corner                | View           | Bench  | Result                      |
-|---------------------------|------------------------------------------|-------------------|-----------------------|----------------|--------|-----------------------------|
-| function_typical          | 36.73 mV (2.5 GHz LO)                    | >= 25 mV          | typical               | extracted core | band   | met                         |
-| function                  | 32.56 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner          | extracted core | band   | met                         |
-| gain                      | 33.52 mV (fast_hot)                      | >= 25 mV          | every corner          | extracted core | tone   | met                         |
-| rejection                 | 21.88 dB (slow_cold)                     | >= 19 dB          | every corner          | extracted core | tone   | met                         |
-| supply_rejection          | 7.3e-4 mV (slow_cold)                    | <= 3 mV           | every corner          | extracted core | zero   | met                         |
-| supply_rejection_mismatch | 0.140 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples   | extracted core | zero   | met                         |
-| offset                    | 9.44 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples   | extracted core | zero   | met                         |
-| power                     | 0.448 mW                                 | <= 1.5 mW         | typical               | extracted core | frame  | met                         |
-| dynamic_range             | 66.91 dB (fast_hot)                      | >= 44 dB          | every corner          | model          | model  | met                         |
-| model_agreement           | -1.12% (fast_hot)                        | within 10%        | every corner          | model          | tone   | met                         |
-| dynamic_range_1mhz        | 72.25 dB (fast_hot)                      | >= 50 dB          | every corner          | model          | model  | stretch, met                |
-| compression               | -9.58 dBm (slow_cold)                    | >= -12 dBm        | every corner          | extracted core | p1db   | stretch, met                |
-| logic_bench               | 0 failures                               | 0                 | one run               | RTL            | logic  | met                         |
-| logic_reset               | 0 unknown output bits                    | 0                 | one run               | RTL            | logic  | met                         |
-| logic_setup_slack         | 1.329 ns (slow Liberty corner)           | >= 0 ns           | slow and fast, 5% derate | flow        | flow   | met                         |
-| logic_hold_slack          | 0.182 ns (fast Liberty corner)           | >= 0 ns           | slow and fast, 5% derate | flow        | flow   | met                         |
-| logic_route               | 0 violations                             | 0                 | one run               | flow           | flow   | met                         |
-| modes_output (own)        | 46.88 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner          | extracted core | modes  | met                         |
-| modes_agreement (own)     | +0.53% (typical, 50 MHz LO)              | within 10%        | every corner          | extracted core | modes  | met                         |
+| Row                       | Figure                                   | Limit             | Corner                   | View               | Bench           | Result                         |
+|---------------------------|------------------------------------------|-------------------|--------------------------|--------------------|-----------------|--------------------------------|
+| function_typical          | 36.26 mV (2.5 GHz LO)                    | >= 25 mV          | typical                  | assembled core     | band            | met on the schematic           |
+| function                  | 31.82 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner             | assembled core     | band            | met on the schematic           |
+| gain                      | 32.69 mV (fast_hot)                      | >= 25 mV          | every corner             | assembled core     | tone            | met on the schematic           |
+| rejection                 | 21.95 dB (slow_cold)                     | >= 19 dB          | every corner             | assembled core     | tone            | met on the schematic           |
+| supply_rejection          | 7.2e-4 mV (slow_cold)                    | <= 3 mV           | every corner             | assembled core     | zero            | met on the schematic           |
+| supply_rejection_mismatch | 0.142 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples      | assembled core     | zero            | met on the schematic           |
+| offset                    | 9.75 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples      | assembled core     | zero            | met on the schematic           |
+| power                     | 0.448 mW                                 | <= 1.5 mW         | typical                  | assembled core     | frame           | met on the schematic           |
+| dynamic_range             | 66.80 dB (fast_hot)                      | >= 44 dB          | every corner             | model              | model           | met on the schematic           |
+| model_agreement           | -1.14% (fast_hot)                        | within 10%        | every corner             | model              | tone            | met on the schematic           |
+| dynamic_range_1mhz        | 72.12 dB (fast_hot)                      | >= 50 dB          | every corner             | model              | model           | met on the schematic (stretch) |
+| compression               | -9.54 dBm (slow_cold)                    | >= -12 dBm        | every corner             | assembled core     | p1db            | met on the schematic (stretch) |
+| logic_bench               | 0 failures                               | 0                 | one run                  | RTL                | logic           | met                            |
+| logic_reset               | 0 unknown output bits                    | 0                 | one run                  | RTL                | logic           | met                            |
+| logic_setup_slack         | 1.329 ns (slow Liberty corner)           | >= 0 ns           | slow and fast, 5% derate | flow               | flow            | met                            |
+| logic_hold_slack          | 0.182 ns (fast Liberty corner)           | >= 0 ns           | slow and fast, 5% derate | flow               | flow            | met                            |
+| logic_route               | 0 violations                             | 0                 | one run                  | flow               | flow            | met                            |
+| modes_output (own)        | 46.92 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner             | assembled core     | modes           | met on the schematic           |
+| modes_agreement (own)     | +0.56% (typical, 50 MHz LO)              | within 10%        | every corner             | assembled core     | modes           | met on the schematic           |
+| function_pre_layout (own) | 30.98 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner             | core, pre_layout=1 | band_pre_layout | met on the schematic           |
+
+function_pre_layout stands in for a limit of the sign-off's extraction,
+which gives every extracted device pre_layout=0 and so leaves out the
+gate-to-contact capacitance that Magic does not extract either. It repeats
+the band bench at 2.5 GHz with the assembled core's devices at
+pre_layout=1, and `signoff/pending` lists the item with a reason that
+starts with "tool:".
+
+The assembled core has its own configuration (`signoff/core.toml`: DRC with
+the kit's KLayout deck, LVS with Magic and Netgen, a placement fault, and
+one row). Its bench reads the RF current that reaches the quad's outputs at
+2.5 GHz and the window's peak, as extracted and with the devices at
+pre_layout=1, against a copy of the pair that follows the core's own tail
+and fold nodes.
+
+| Row     | Figure over the corners            | Limit     | Area      | Result |
+|---------|------------------------------------|-----------|-----------|--------|
+| core_gm | 0.518 to 0.675 mS (eta 0.572 to 0.650; 0.536 to 0.610 at pre_layout=1) | >= 0.45 mS | 6,200 um2 | met |
 
 Each drawn leaf also has its own configuration in `signoff/` (DRC with the
 kit's KLayout deck, LVS with Magic and Netgen, and one row on the leaf's
@@ -75,24 +96,26 @@ sources, and the areas from the CI run.
 
 The same run gave these figures at each corner.
 
-| Figure (bench)                         | typical   | slow_cold | fast_hot  |
-|----------------------------------------|-----------|-----------|-----------|
-| On-frequency output, 50 MHz LO (band)  | 65.1 mV   | 66.0 mV   | 64.3 mV   |
-| On-frequency output, 2.5 GHz LO (band) | 36.7 mV   | 40.7 mV   | 32.6 mV   |
-| On-frequency output, 2.4 GHz LO (tone) | 37.8 mV   | 41.0 mV   | 33.5 mV   |
-| Output 10 MHz off the LO (tone)        | 2.93 mV   | 3.30 mV   | 2.49 mV   |
-| Rejection (tone)                       | 22.2 dB   | 21.9 dB   | 22.6 dB   |
-| Input 1 dB compression (p1db)          | above -8 dBm | -9.6 dBm | above -8 dBm |
-| Loads under VDD as the window opens    | 3.0 mV    | 3.7 mV    | 2.5 mV    |
-| Model's on-frequency output (tone)     | 37.53 mV  | 40.67 mV  | 33.15 mV  |
-| Dynamic range, 4 MHz (model)           | 67.83 dB  | 67.94 dB  | 66.91 dB  |
-| Noise estimate at the IF port (model)  | 54.4 uV   | 47.4 uV   | 62.2 uV   |
+| Figure (bench)                                 | typical   | slow_cold | fast_hot  |
+|------------------------------------------------|-----------|-----------|-----------|
+| On-frequency output, 50 MHz LO (band)          | 65.0 mV   | 66.0 mV   | 64.2 mV   |
+| On-frequency output, 2.5 GHz LO (band)         | 36.3 mV   | 40.2 mV   | 31.8 mV   |
+| Same at pre_layout=1 (band_pre_layout)         | 35.5 mV   | 39.2 mV   | 31.0 mV   |
+| On-frequency output, 2.4 GHz LO (tone)         | 36.9 mV   | 40.5 mV   | 32.7 mV   |
+| Output 10 MHz off the LO (tone)                | 2.86 mV   | 3.24 mV   | 2.42 mV   |
+| Rejection (tone)                               | 22.2 dB   | 21.9 dB   | 22.6 dB   |
+| Input 1 dB compression (p1db)                  | above -8 dBm | -9.5 dBm | above -8 dBm |
+| Loads under VDD as the window opens            | 3.0 mV    | 3.7 mV    | 2.5 mV    |
+| Model's on-frequency output (tone)             | 36.65 mV  | 40.23 mV  | 32.32 mV  |
+| Dynamic range, 4 MHz (model)                   | 67.73 dB  | 67.94 dB  | 66.80 dB  |
+| Noise estimate at the IF port (model)          | 53.8 uV   | 46.9 uV   | 61.5 uV   |
+| Core's RF current at 2.5 GHz (core)            | 0.612 mS  | 0.675 mS  | 0.518 mS  |
 
 The compression search stops at -8 dBm, so "above -8 dBm" means that the gain
 had not fallen 1 dB there. The frame bench, which starts with a whole 40-cycle
-reset and holds for the frame's 8 cycles, held -37.73 mV for the tone case of
+reset and holds for the frame's 8 cycles, held -36.85 mV for the tone case of
 45 degrees, where the tone bench's short start and 2-cycle hold gave
--37.82 mV for the same case (0.2% apart).
+-36.93 mV for the same case (0.2% apart).
 
 ## 2 Set-up
 
@@ -130,8 +153,10 @@ in the design review.
 | `make review-window` | pair gm over one window at every corner against the ideal window   |
 | `make offset-budget` | offset over the 20 seeds with the mismatch of one block at a time  |
 | `make mim-area`    | MIM area of the whole IP against the kit's recommended total         |
-| `make layout`      | the five core leaves drawn by `layout/core.tcl` (also part of `make all`) |
-| `make layout-plot` | the drawn core as `doc/core_layout.png`                              |
+| `make layout`      | the five core leaves and the assembled core drawn by `layout/core.tcl` (also part of `make all`) |
+| `make layout-plot` | the assembled core as `doc/core_layout.png`                          |
+| `make placement`   | centroids and mirrored order of every matched group of the drawn leaves (also run by pytest) |
+| `make coupling`    | wiring capacitance of the assembled core's fold nodes, outputs and LO lines, into `doc/records` |
 | `make modes-ghz`   | sel 0 and sel 3 at a 2.4 GHz LO, typical                             |
 | `make crossings`   | the shortest benches at the four crossing corners                    |
 | `make spectra`     | the model's response against RF offset and output against LO frequency at every corner, into `doc/records` |
@@ -187,7 +212,7 @@ on the extracted core's run time).
 | model    | the error-and-noise model, its block-run decks and its sweeps         |
 | flow     | the sequencer's OpenROAD flow script, configuration and constraints   |
 | benches  | bench stimulus, the case runner, the measurements, the block runs and the leaf benches |
-| layout   | Magic script of the core leaves, their corners, and the plot script   |
-| signoff  | sign-off configurations (whole IP and each drawn leaf), the locked limits and the pending list |
+| layout   | Magic script of the core leaves and the assembled core, their corners, the placement check, the coupling record and the plot script |
+| signoff  | sign-off configurations (whole IP, assembled core and each drawn leaf), the locked limits and the pending list |
 | tests    | pytest tests, test inputs (cases) and planted faults (faults)         |
 | doc      | datasheet and its plots, recorded sweeps (`doc/records`), design review, failure notes, bandwidth modes and crossings |
