@@ -286,7 +286,12 @@ run in metal4, xp on the left and xn on the right as mirror images, from
 the fold's switch row through the pair to the quad. The outputs leave the
 quad on the side away from its LO tracks, the LO lines enter at the bottom
 edge, and every port ends at the cell's edge. A p+ ring on VSS surrounds
-the cell, and each leaf has its own substrate or well ring.
+the cell, and each leaf has its own substrate or well ring. The fold nodes
+are kept short at the cost of the tail, which runs from the mirror past the
+fold to the pair (about 57 um a side; the tail net has 42 fF of extracted wiring
+capacitance in all, the leaves' own wiring included). The tail
+carries common mode only, next to the mirror's drain capacitance, and the
+feed (45 fF) is a bias line.
 
 The extraction of the assembled core (``make coupling``) gives the wiring
 capacitance of the matched nets below.

@@ -127,10 +127,11 @@ eta is under the 0.68 that the plan's gain budget assumed, most of all at
 fast_hot, where the extracted fold node costs about 0.09 against the
 schematic. The gain budget of R8 carries the measured values.
 
-**R3.** One whole-frame transient at a 2.4 GHz LO took about 48 s of CPU in
-the last CI run at the tone cases' 20 ps bound, and a zero case about 34 s
-at its 30 ps bound (extracted core, 33,100 Newton iterations for the zero
-bench's quiet case at typical). The CI wall time and CPU time are in the
+**R3.** One whole-frame transient at a 2.4 GHz LO took about 48 s of CPU at
+the tone cases' 20 ps bound, and a zero case about 34 s at its 30 ps bound,
+with the five leaves extracted and joined by ideal wires (33,100 Newton
+iterations for the zero bench's quiet case at typical). On the assembled
+core the last CI run took about 64 s and 45 s. The CI wall time and CPU time are in the
 README. The model's comparison runs inside the tone bench: its block runs
 (gm at every code, seven short conversion transients of 20 LO periods, the
 load, leak and follower runs) add about a minute and a half of CPU to each
@@ -251,8 +252,12 @@ morning.
 With the zero bench at its 30 ps bound (33,100 iterations a case) three CI
 runs on a clean clone took 119.4, 91.6 and 90.6 CPU-minutes (18.9, 15.2 and
 14.9 minutes of wall time on 8 cores) for the same work, within the 150
-CPU-minute budget; the line per bench of the last is in the README. The failure note on the extracted core's run time holds the three
-attempts.
+CPU-minute budget. The failure note on the extracted core's run time holds
+the three attempts. With the model, logic and flow benches added the CI run
+took 101.3 CPU-minutes, and with the assembled core (R12), whose extraction
+makes each transient about 25% slower, and the pre_layout=1 band bench (R13)
+it took 134.5 CPU-minutes and 22.4 minutes of wall time, with a line per
+bench in the README.
 
 **R11.** The coefficient table now comes from ``make table`` (typical,
 ``.ac`` at 10 kHz with ammeters on the pair's drains). gm runs from 0.470 mS

@@ -668,30 +668,26 @@ foreach {net x} [list xp -$x_fold_node xn $x_fold_node] {
     drop $x [track_at xquad quad switch.bottom.$net]
 }
 
-# Tail and feed, one line on each side
-foreach x [list -$x_tail $x_tail] {
-    set ya [track_at xmirror tail_mirror mirror.bottom.tail]
-    set yb [track_at xpair gm pair.bottom.tail]
-    vline m4 $x $ya $yb
-    drop $x $ya
-    drop $x $yb
-}
-foreach x [list -$x_feed $x_feed] {
-    set ya [track_at xmirror tail_mirror mirror.bottom.feed]
-    set yb [track_at xfold fold window.bottom.feed]
-    vline m4 $x $ya $yb
-    drop $x $ya
-    drop $x $yb
+# A metal4 line on each side at x from y0 to y1, dropped onto the tracks at ys
+proc pair_of_lines {x y0 y1 ys} {
+    foreach side [list -$x $x] {
+        vline m4 $side $y0 $y1
+        foreach y $ys {drop $side $y}
+    }
 }
 
+# Tail and feed
+set ya [track_at xmirror tail_mirror mirror.bottom.tail]
+set yb [track_at xpair gm pair.bottom.tail]
+pair_of_lines $x_tail $ya $yb [list $ya $yb]
+set ya [track_at xmirror tail_mirror mirror.bottom.feed]
+set yb [track_at xfold fold window.bottom.feed]
+pair_of_lines $x_feed $ya $yb [list $ya $yb]
+
 # VDD from the top edge to the reset and mirror rails
-foreach x [list -$x_vdd $x_vdd] {
-    set ya [track_at xreset reset switch.bottom.VDD]
-    set yb [track_at xmirror tail_mirror mirror.bottom.VDD]
-    vline m4 $x $edge_top $yb
-    drop $x $ya
-    drop $x $yb
-}
+set ya [track_at xreset reset switch.bottom.VDD]
+set yb [track_at xmirror tail_mirror mirror.bottom.VDD]
+pair_of_lines $x_vdd $edge_top $yb [list $ya $yb]
 
 # Outputs from the top edge through the reset switches to the quad, out_p
 # on the left and out_n on the right over the same span
