@@ -168,27 +168,27 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 134.5
-CPU-minutes (user plus system, 7971 s and 96 s, from `/usr/bin/time -v bash
-.ci/run`) and 22.4 minutes of wall time on a machine with 8 cores, within
+The whole `.ci/run` on a clean clone with an empty HOME took 116.1
+CPU-minutes (user plus system, 6887 s and 80 s, from `/usr/bin/time -v bash
+.ci/run`) and 19.5 minutes of wall time on a machine with 8 cores, within
 the budget of 150 CPU-minutes that a CI machine with 2 cores and 120 minutes
 needs. The benches' share of that run, summed from the CPU time of each
 ngspice case (`cpu.txt` in each run folder), is listed below. One
-whole-frame transient at a 2.4 GHz LO took about 64 s at the tone cases'
-20 ps step bound, a zero case about 45 s at its 30 ps bound, and one at a
-50 MHz LO about 12 s.
+whole-frame transient at a 2.4 GHz LO took about 48 s at the tone cases'
+20 ps step bound, a zero case about 38 s at its 30 ps bound, and one at a
+50 MHz LO about 10 s.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 51.8        |
-| tone (transients only)                       | 3    | 24         | 25.5        |
-| band (2 LO frequencies)                      | 6    | 24         | 14.0        |
-| band_pre_layout (2.5 GHz)                    | 3    | 12         | 10.0        |
-| band, the planted fault's 2 runs at typical  | 2    | 8          | 4.2         |
-| p1db                                         | 3    | 9          | 7.5         |
-| modes                                        | 3    | 12         | 4.4         |
-| frame                                        | 1    | 1          | 2.8         |
-| the rest (below)                             |      |            | 14.3        |
+| zero (3 corners and 20 samples)              | 23   | 69         | 44.2        |
+| tone (transients only)                       | 3    | 24         | 21.1        |
+| band (2 LO frequencies)                      | 6    | 24         | 11.2        |
+| band_pre_layout (2.5 GHz)                    | 3    | 12         | 9.5         |
+| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.7         |
+| p1db                                         | 3    | 9          | 7.2         |
+| modes                                        | 3    | 12         | 4.1         |
+| frame                                        | 1    | 1          | 2.7         |
+| the rest (below)                             |      |            | 12.4        |
 
 The rest is not timed one by one in the CI run. It holds the model's block
 runs in the tone bench (3 corners), the model bench (3 corners) and the
@@ -199,12 +199,14 @@ minute and a half of CPU a corner in runs by hand; the OpenROAD flow (about
 its Magic runs of the placement check; and the netlists, layout and
 sequencer build.
 
-The assembled core's extraction, with the wiring between the leaves, made
-each transient about 25% slower than the five leaves joined by ideal wires,
-whose last CI run took 101.3 CPU-minutes for the same benches without
-band_pre_layout. The CPU time of the same work moves with this machine's
-load by up to 10% (see the failure note on the extracted core's run time),
-so the run keeps about 10% of the budget in hand.
+The CI run just before, of the same sources less the last documentation
+changes and one layout script change that draws the same cell, gave the
+same figures in 134.5 CPU-minutes and 22.4 minutes of wall time, while this
+machine was busier. The last CI run with the five leaves joined by ideal
+wires, without band_pre_layout, took 101.3 CPU-minutes. The CPU time of the
+same work moves with this machine's load by 10% or more (see the failure
+note on the extracted core's run time), so the budget's margin is counted
+from the slower run: 134.5 CPU-minutes leave 10% of the 150 in hand.
 
 ## 4 Layout of the repository
 
