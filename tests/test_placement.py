@@ -136,7 +136,7 @@ def test_missing_magic_fails(product, tmp_path):
 # ------------------------------------------------------------------
 
 def test_reader_gives_gate_centres_in_um():
-    fingers = placement.read_extraction(CASES / "placement_balanced.ext")
+    fingers = placement.read_extraction(CASES / "placement_balanced.ext.txt")
     assert len(fingers) == 6
     first = fingers[1]
     assert first.gate == "inp" and set(first.channel) == {"tail", "outp"}
@@ -152,8 +152,8 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("placement_garbled.ext", ":15: expected a substrate, a gate and two terminals"),
-    ("placement_unknown.ext", ":14: unknown device line"),
+    ("placement_garbled.ext.txt", ":15: expected a substrate, a gate and two terminals"),
+    ("placement_unknown.ext.txt", ":14: unknown device line"),
 ])
 def test_bad_case_fails(case, message):
     with pytest.raises(placement.PlacementError, match=message):
@@ -169,7 +169,7 @@ def test_bad_case_fails(case, message):
     ("port \"inp\"", "use cell unit 1 0 0 0 1 0\nport \"inp\"", "holds a subcell"),
 ])
 def test_garbled_line_fails(tmp_path, old, new, message):
-    text = (CASES / "placement_balanced.ext").read_text()
+    text = (CASES / "placement_balanced.ext.txt").read_text()
     assert old in text
     path = tmp_path / "garbled.ext"
     path.write_text(text.replace(old, new, 1))
@@ -187,7 +187,7 @@ def verdict_of(case, groups):
 
 @pytest.mark.parametrize("groups", [PAIR, SWAPPED])
 def test_balanced_pair_passes(groups):
-    verdict = verdict_of("placement_balanced.ext", groups)
+    verdict = verdict_of("placement_balanced.ext.txt", groups)
     assert verdict.passed, verdict.reasons
     assert verdict.counts == (2, 2)
     assert verdict.centroid_um < 1e-9 and verdict.mirror_um < 1e-9
@@ -197,7 +197,7 @@ def test_balanced_pair_passes(groups):
 # axis at 0.225 um every finger lands 0.25 um from its own partner.
 @pytest.mark.parametrize("groups", [PAIR, SWAPPED])
 def test_moved_unit_fails(groups):
-    verdict = verdict_of("placement_moved.ext", groups)
+    verdict = verdict_of("placement_moved.ext.txt", groups)
     assert verdict.reasons == ["centroids differ", "not mirrored"]
     assert math.isclose(verdict.centroid_um, 0.25, abs_tol=1e-9)
     assert math.isclose(verdict.mirror_um, 0.25, abs_tol=1e-9)
@@ -221,7 +221,7 @@ def test_mirror_uses_each_finger_once():
 
 
 def test_tolerance_is_a_bound():
-    fingers = placement.read_extraction(CASES / "placement_moved.ext")
+    fingers = placement.read_extraction(CASES / "placement_moved.ext.txt")
     members = placement.sort_fingers("case", fingers, PAIR)
     loose = placement.judge("pair", "case", {"A": members[("pair", "A")], "B": members[("pair", "B")]}, 0.26)
     assert loose.passed
@@ -229,7 +229,7 @@ def test_tolerance_is_a_bound():
 
 def test_member_with_no_devices_fails():
     empty = (placement.Group("pair", "case", PAIR[0].members + (placement.Member("C", "inp", ("tail", "outc")),)),)
-    verdict = verdict_of("placement_balanced.ext", empty)
+    verdict = verdict_of("placement_balanced.ext.txt", empty)
     assert not verdict.passed
     assert verdict.reasons == ["C has no devices"]
 
@@ -237,17 +237,17 @@ def test_member_with_no_devices_fails():
 def test_device_in_no_group_fails():
     alone = (placement.Group("pair", "case", PAIR[0].members[:1] + (placement.Member("B", "inn", ("tail", "outp")),)),)
     with pytest.raises(placement.PlacementError, match="gate inn on outn/tail is in no group"):
-        verdict_of("placement_balanced.ext", alone)
+        verdict_of("placement_balanced.ext.txt", alone)
 
 
 def test_single_is_left_out():
-    fingers = placement.read_extraction(CASES / "placement_balanced.ext")
+    fingers = placement.read_extraction(CASES / "placement_balanced.ext.txt")
     members = placement.sort_fingers("case", fingers, PAIR[:0], PAIR[0].members)
     assert members == {}
 
 
 def test_derived_net_is_named_by_its_device():
-    fingers = placement.read_extraction(CASES / "placement_balanced.ext")
+    fingers = placement.read_extraction(CASES / "placement_balanced.ext.txt")
     assert placement.derived_nets(fingers, {"node": ("inp", "tail")}) == {"outp": "node"}
     with pytest.raises(placement.PlacementError, match="0 nets found"):
         placement.derived_nets(fingers, {"node": ("inp", "outn")})
