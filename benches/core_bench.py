@@ -2,7 +2,6 @@
 # core_bench.py   core's band-edge share, as extracted and at pre_layout=1
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -20,10 +19,9 @@ def deck(header, netlist):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"core_bench: {missing} is not set; run through signoff", file=sys.stderr)
+        header, netlist, folder = blocks.environment()
+    except blocks.BlockError as error:
+        print(f"core_bench: {error}", file=sys.stderr)
         return 2
 
     # The extraction as signoff gives it, then every extracted device at
