@@ -131,7 +131,7 @@ schematic. The gain budget of R8 carries the measured values.
 the tone cases' 20 ps bound, and a zero case about 34 s at its 30 ps bound,
 with the five leaves extracted and joined by ideal wires (33,100 Newton
 iterations for the zero bench's quiet case at typical). On the assembled
-core the last CI run took about 48 s and 38 s. The CI wall time and CPU time are in the
+core the last CI run took about 49 s and 36 s. The CI wall time and CPU time are in the
 README. The model's comparison runs inside the tone bench: its block runs
 (gm at every code, seven short conversion transients of 20 LO periods, the
 load, leak and follower runs) add about a minute and a half of CPU to each
@@ -255,9 +255,9 @@ runs on a clean clone took 119.4, 91.6 and 90.6 CPU-minutes (18.9, 15.2 and
 CPU-minute budget. The failure note on the extracted core's run time holds
 the three attempts. With the model, logic and flow benches added the CI run
 took 101.3 CPU-minutes. With the assembled core (R12) and the pre_layout=1
-band bench (R13) two CI runs on a clean clone took 134.5 and 116.1
-CPU-minutes (22.4 and 19.5 minutes of wall time), the first on a busier
-machine; the line per bench of the second is in the README.
+band bench (R13) three CI runs on a clean clone took 134.5, 116.1 and
+111.3 CPU-minutes (22.4, 19.5 and 18.9 minutes of wall time), the first on
+a busier machine; the line per bench of the last is in the README.
 
 **R11.** The coefficient table now comes from ``make table`` (typical,
 ``.ac`` at 10 kHz with ammeters on the pair's drains). gm runs from 0.470 mS

@@ -168,27 +168,27 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 116.1
-CPU-minutes (user plus system, 6887 s and 80 s, from `/usr/bin/time -v bash
-.ci/run`) and 19.5 minutes of wall time on a machine with 8 cores, within
+The whole `.ci/run` on a clean clone with an empty HOME took 111.3
+CPU-minutes (user plus system, 6599 s and 79 s, from `/usr/bin/time -v bash
+.ci/run`) and 18.9 minutes of wall time on a machine with 8 cores, within
 the budget of 150 CPU-minutes that a CI machine with 2 cores and 120 minutes
 needs. The benches' share of that run, summed from the CPU time of each
 ngspice case (`cpu.txt` in each run folder), is listed below. One
 whole-frame transient at a 2.4 GHz LO took about 48 s at the tone cases'
-20 ps step bound, a zero case about 38 s at its 30 ps bound, and one at a
+20 ps step bound, a zero case about 36 s at its 30 ps bound, and one at a
 50 MHz LO about 10 s.
 
 | Bench                                        | Runs | Transients | CPU-minutes |
 |----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 44.2        |
-| tone (transients only)                       | 3    | 24         | 21.1        |
+| zero (3 corners and 20 samples)              | 23   | 69         | 41.0        |
+| tone (transients only)                       | 3    | 24         | 19.5        |
 | band (2 LO frequencies)                      | 6    | 24         | 11.2        |
-| band_pre_layout (2.5 GHz)                    | 3    | 12         | 9.5         |
-| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.7         |
-| p1db                                         | 3    | 9          | 7.2         |
-| modes                                        | 3    | 12         | 4.1         |
+| band_pre_layout (2.5 GHz)                    | 3    | 12         | 9.4         |
+| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.8         |
+| p1db                                         | 3    | 9          | 7.4         |
+| modes                                        | 3    | 12         | 4.3         |
 | frame                                        | 1    | 1          | 2.7         |
-| the rest (below)                             |      |            | 12.4        |
+| the rest (below)                             |      |            | 12.0        |
 
 The rest is not timed one by one in the CI run. It holds the model's block
 runs in the tone bench (3 corners), the model bench (3 corners) and the
@@ -199,10 +199,10 @@ minute and a half of CPU a corner in runs by hand; the OpenROAD flow (about
 its Magic runs of the placement check; and the netlists, layout and
 sequencer build.
 
-The CI run just before, of the same sources less the last documentation
-changes and one layout script change that draws the same cell, gave the
-same figures in 134.5 CPU-minutes and 22.4 minutes of wall time, while this
-machine was busier. The last CI run with the five leaves joined by ideal
+Two CI runs just before, of the same circuit and benches (the later one
+differing only in documentation, test file names and one bench script),
+gave the same figures in 134.5 and 116.1 CPU-minutes (22.4 and 19.5 minutes
+of wall time), the first while this machine was busier. The last CI run with the five leaves joined by ideal
 wires, without band_pre_layout, took 101.3 CPU-minutes. The CPU time of the
 same work moves with this machine's load by 10% or more (see the failure
 note on the extracted core's run time), so the budget's margin is counted
