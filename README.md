@@ -174,7 +174,7 @@ CPU-minutes (user plus system, 6599 s and 79 s, from `/usr/bin/time -v bash
 the budget of 150 CPU-minutes that a CI machine with 2 cores and 120 minutes
 needs. The benches' share of that run, summed from the CPU time of each
 ngspice case (`cpu.txt` in each run folder), is listed below. One
-whole-frame transient at a 2.4 GHz LO took about 48 s at the tone cases'
+whole-frame transient at a 2.4 GHz LO took about 49 s at the tone cases'
 20 ps step bound, a zero case about 36 s at its 30 ps bound, and one at a
 50 MHz LO about 10 s.
 
