@@ -178,7 +178,8 @@ offset-budget: all
 		--variant buffer_only:only=buffer
 
 mim-area: netlists
-	$(PYTHON) benches/blocks/mim_area.py --top bhanu design/bhanu.spice design/core.spice $(NETLISTS)
+	$(PYTHON) benches/blocks/mim_area.py --top bhanu design/bhanu.spice design/core.spice \
+		$(LEAVES:%=build/netlist/%.spice)
 
 # ----------------------------------------------------------------------------
 # Bandwidth modes and crossing corners

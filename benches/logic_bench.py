@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import importlib.util
 import os
 import re
 import shutil
@@ -15,6 +16,8 @@ LOGIC      = ROOT / "logic"
 TESTBENCH  = LOGIC / "tb"
 RTL        = "bhanu_sequencer.sv"
 TABLE      = "bhanu_coefficients.svh"
+RECORD     = "gm_code_typical.csv"
+GENERATOR  = LOGIC / "gen_coefficients.py"
 MEMORY     = "coefficients.hex"
 WINDOW     = 32
 CODE_LIMIT = 32
@@ -61,6 +64,25 @@ def read_table(path):
     if missing:
         raise BenchError(f"{path}: no entry for indices {missing}")
     return [codes[index] for index in range(WINDOW)]
+
+
+def generated_codes(record):
+    if not GENERATOR.is_file():
+        raise BenchError(f"{GENERATOR} is missing")
+    spec = importlib.util.spec_from_file_location("gen_coefficients", GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+
+    try:
+        gm = generator.read_gm(str(record))
+    except generator.CoefficientError as error:
+        raise BenchError(f"gm record {error}")
+    return [code for _, code, _, _ in generator.choose_codes(gm)]
+
+
+def table_differences(table, codes):
+    return [f"{TABLE}: entry {index} is code {entry}, the generator gives {code} from {RECORD}"
+            for index, (entry, code) in enumerate(zip(table, codes)) if entry != code]
 
 
 def write_memory(codes, path):
@@ -131,7 +153,13 @@ def run_bench(logic, folder):
     folder.mkdir(parents=True, exist_ok=True)
     if not (logic / RTL).is_file():
         raise BenchError(f"{logic / RTL} is missing")
-    write_memory(read_table(logic / TABLE), folder / MEMORY)
+
+    # The model takes its codes from the generator, never from the table
+    # that the RTL includes, so that a table edited by hand fails the bench.
+    codes = generated_codes(logic / RECORD)
+    for line in table_differences(read_table(logic / TABLE), codes):
+        print(f"logic_bench: {line}", file=sys.stderr)
+    write_memory(codes, folder / MEMORY)
 
     totals = {"failures": 0, "unknown_outputs": 0}
     for top, bench, names in PROGRAMS:
@@ -150,7 +178,8 @@ def run_bench(logic, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sequencer bench and reset test in Icarus")
     parser.add_argument("--logic", default=str(LOGIC),
-                        help=f"folder holding {RTL} and {TABLE} (default: the project's logic folder)")
+                        help=f"folder holding {RTL}, {TABLE} and {RECORD} "
+                             "(default: the project's logic folder)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)

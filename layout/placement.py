@@ -37,6 +37,7 @@ class Member:
     name: str
     gate: str
     channel: tuple
+    image: str = ""
 
 
 @dataclass(frozen=True)
@@ -65,6 +66,8 @@ class Verdict:
     counts: tuple
     centroid_um: float
     mirror_um: float
+    dummies: tuple
+    dummy_um: float
     reasons: list
 
     @property
@@ -77,6 +80,7 @@ class Verdict:
 # ----------------------------------------------------------------------------
 
 # A member is found by its gate and its two channel nets, in either order.
+# A member with an image is the mirror image of that member, not of itself.
 GROUPS = (
     Group("tail_mirror", "tail_mirror", (Member("MD", "in", ("VDD", "in")),
                                          Member("MT", "g", ("VDD", "tail")),
@@ -94,6 +98,9 @@ GROUPS = (
                               Member("M2", "lo_n", ("out_n", "xp")))),
     Group("quad_xn", "quad", (Member("M3", "lo_n", ("out_p", "xn")),
                               Member("M4", "lo_p", ("out_n", "xn")))),
+    Group("reset", "reset", (Member("MP", "rst_g", ("VDD", "out_p"), "MN"),
+                             Member("MN", "rst_g", ("VDD", "out_n"), "MP"),
+                             Member("MX", "rst_g", ("out_p", "out_n")))),
 )
 
 # Devices of a checked leaf that match nothing by design
@@ -255,9 +262,12 @@ def centroid(fingers):
             sum(finger.y * finger.width for finger in fingers) / total)
 
 
-def mirror_error(fingers, axis):
-    """Worst distance from a reflected finger to the nearest unused own one."""
-    free = list(fingers)
+def mirror_error(fingers, axis, images=None):
+    """Worst distance from a reflected finger to the nearest unused finger of
+    its image, which is the member itself unless images are given."""
+    free = list(fingers if images is None else images)
+    if len(free) != len(fingers):
+        return math.inf
     worst = 0.0
     for finger in sorted(fingers, key=lambda item: (item.y, item.x)):
         x = 2.0 * axis - finger.x
@@ -267,21 +277,73 @@ def mirror_error(fingers, axis):
     return worst
 
 
-def judge(group, cell, members, tolerance=TOLERANCE_UM):
-    """Equal centroids, and each member the mirror image of itself about
-    the common centroid's vertical axis, so that one side of the group is
-    the mirror image of the other, member for member."""
-    names = list(members)
+def row_ends(grouped, fingers, tolerance=TOLERANCE_UM):
+    """Dummies at each end of the row that holds the grouped fingers, and how
+    far the two end dummies lie from mirror images about the row's axis.
+
+    The row is every finger of the cell on the group's centre line, and its
+    axis is the centroid of the row's devices other than dummies. In a row
+    of one group that is the group's own axis. The quad's row holds both
+    halves, so its dummies are judged about the centre of the two."""
+    heights = [finger.y for finger in grouped]
+    if max(heights) - min(heights) > tolerance:
+        return (), math.nan, ["not on one row"]
+    height = sum(heights) / len(heights)
+    row = sorted((finger for finger in fingers if abs(finger.y - height) <= tolerance),
+                 key=lambda finger: finger.x)
+    axis = centroid([finger for finger in row if not is_dummy(finger)])[0]
+
+    flags = [is_dummy(finger) for finger in row]
+    left = flags.index(False)
+    right = flags[::-1].index(False)
+    inside = sum(flags) - left - right
+
+    reasons = []
+    for side, count in (("left", left), ("right", right)):
+        if count == 0:
+            reasons.append(f"no dummy at the {side} end")
+        elif count > 1:
+            reasons.append(f"{count} dummies at the {side} end")
+    if inside:
+        reasons.append(f"{inside} {'dummy' if inside == 1 else 'dummies'} inside the row")
+
+    error = math.nan
+    if left and right:
+        error = abs(row[0].x + row[-1].x - 2.0 * axis)
+        if error > tolerance:
+            reasons.append("dummies not mirrored")
+    return (left, right), error, reasons
+
+
+def judge(group, members, fingers, tolerance=TOLERANCE_UM):
+    """Equal centroids, each member the mirror image of its image member
+    (itself unless named) about the group's vertical axis, and one dummy at
+    each end of the group's row, mirrored about the row's axis.
+
+    members holds the fingers of each member, and fingers every finger of
+    the cell, dummies included."""
+    names = [member.name for member in group.members]
+    images = {member.name: member.image or member.name for member in group.members}
+    for name, image in images.items():
+        if images.get(image) != name:
+            raise PlacementError(f"group {group.name}: {name} mirrors {image}, "
+                                 f"which does not mirror {name}")
+
     counts = tuple(len(members[name]) for name in names)
     empty = [name for name in names if not members[name]]
     if empty:
-        return Verdict(group, cell, counts, math.nan, math.nan,
+        return Verdict(group.name, group.cell, counts, math.nan, math.nan, (), math.nan,
                        [f"{' '.join(empty)} has no devices"])
     if len(names) < 2:
-        return Verdict(group, cell, counts, math.nan, math.nan, ["fewer than two members"])
+        return Verdict(group.name, group.cell, counts, math.nan, math.nan, (), math.nan,
+                       ["fewer than two members"])
 
+    # A member and its image share one centroid between them
     reasons = []
-    centres = {name: centroid(members[name]) for name in names}
+    centres = {}
+    for name in names:
+        paired = members[name] if images[name] == name else members[name] + members[images[name]]
+        centres[name] = centroid(paired)
     spread = 0.0
     for axis in (0, 1):
         values = [centres[name][axis] for name in names]
@@ -291,10 +353,13 @@ def judge(group, cell, members, tolerance=TOLERANCE_UM):
 
     everything = [finger for name in names for finger in members[name]]
     axis = centroid(everything)[0]
-    mirror = max(mirror_error(members[name], axis) for name in names)
+    mirror = max(mirror_error(members[name], axis, members[images[name]]) for name in names)
     if mirror > tolerance:
         reasons.append("not mirrored")
-    return Verdict(group, cell, counts, spread, mirror, reasons)
+
+    dummies, dummy_um, dummy_reasons = row_ends(everything, fingers, tolerance)
+    return Verdict(group.name, group.cell, counts, spread, mirror, dummies, dummy_um,
+                   reasons + dummy_reasons)
 
 
 # ----------------------------------------------------------------------------
@@ -372,21 +437,22 @@ def check(extractions, groups=GROUPS, singles=SINGLES, rules=DERIVED, tolerance=
         fingers = read_extraction(extractions[cell])
         members = sort_fingers(cell, fingers, cell_groups, singles.get(cell, ()), rules.get(cell, {}))
         for group in cell_groups:
-            verdicts.append(judge(group.name, cell,
-                                  {member.name: members[(group.name, member.name)]
-                                   for member in group.members}, tolerance))
+            verdicts.append(judge(group, {member.name: members[(group.name, member.name)]
+                                          for member in group.members}, fingers, tolerance))
     return verdicts
 
 
 def report(verdicts, groups=GROUPS, tolerance=TOLERANCE_UM):
     names = {group.name: " ".join(member.name for member in group.members) for group in groups}
-    print(f"{'group':<14} {'cell':<12} {'members':<12} {'fingers':<10} "
-          f"{'centroid_um':>11} {'mirror_um':>10}  result")
+    print(f"{'group':<14} {'cell':<12} {'members':<12} {'fingers':<10} {'dummies':<8} "
+          f"{'centroid_um':>11} {'mirror_um':>10} {'dummy_um':>9}  result")
     for verdict in verdicts:
         result = "pass" if verdict.passed else "FAIL " + ", ".join(verdict.reasons)
         counts = " ".join(str(count) for count in verdict.counts)
+        dummies = " ".join(str(count) for count in verdict.dummies) or "-"
         print(f"{verdict.group:<14} {verdict.cell:<12} {names[verdict.group]:<12} {counts:<10} "
-              f"{figure(verdict.centroid_um):>11} {figure(verdict.mirror_um):>10}  {result}")
+              f"{dummies:<8} {figure(verdict.centroid_um):>11} {figure(verdict.mirror_um):>10} "
+              f"{figure(verdict.dummy_um):>9}  {result}")
     failed = [verdict.group for verdict in verdicts if not verdict.passed]
     print(f"placement: {len(verdicts)} groups, tolerance {tolerance} um, {len(failed)} failed")
     if failed:

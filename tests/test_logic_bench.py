@@ -12,11 +12,13 @@ import pytest
 
 from benches import logic_bench
 
-ROOT  = Path(__file__).resolve().parent.parent
-LOGIC = ROOT / "logic"
-CASES = ROOT / "tests" / "cases"
-FAULT = ROOT / "tests" / "faults" / "short_window.patch"
-TABLE = LOGIC / "bhanu_coefficients.svh"
+ROOT   = Path(__file__).resolve().parent.parent
+LOGIC  = ROOT / "logic"
+CASES  = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
+FAULT  = FAULTS / "short_window.patch"
+TABLE  = LOGIC / "bhanu_coefficients.svh"
+RECORD = LOGIC / "gm_code_typical.csv"
 
 
 def require_tool(name):
@@ -28,6 +30,7 @@ def logic_copy(folder, table=TABLE, patch=None):
     folder.mkdir()
     shutil.copy(LOGIC / "bhanu_sequencer.sv", folder)
     shutil.copy(table, folder / "bhanu_coefficients.svh")
+    shutil.copy(RECORD, folder)
     if patch:
         result = subprocess.run(["patch", "-p2", "-i", str(patch)], cwd=folder,
                                 capture_output=True, text=True)
@@ -112,6 +115,47 @@ def test_missing_table_fails(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Generated codes
+# ------------------------------------------------------------------
+
+def test_committed_table_matches_generator():
+    assert logic_bench.generated_codes(RECORD) == logic_bench.read_table(TABLE)
+
+
+def test_table_differences_known_answer():
+    table = list(range(32))
+    codes = list(table)
+    codes[31], codes[4] = 30, 5
+    assert logic_bench.table_differences(table, codes) == [
+        "bhanu_coefficients.svh: entry 4 is code 4, the generator gives 5 from gm_code_typical.csv",
+        "bhanu_coefficients.svh: entry 31 is code 31, the generator gives 30 from gm_code_typical.csv",
+    ]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\ncode,gm\n", "\ncode,id\n", "header"),
+    ("\n9,", "\n#9,", r"missing codes \[9\]"),
+    ("\n9,6.791880e-04\n", "\n9,n/a\n", "not numeric"),
+    ("\n9,6.791880e-04\n", "\n9,6.791880e-04,1\n", "3 fields"),
+    ("\n9,6.791880e-04\n", "\n9,6.583730e-04\n", "does not rise from code 8"),
+])
+def test_garbled_record_fails(tmp_path, old, new, message):
+    text = RECORD.read_text()
+    assert old in text
+    path = tmp_path / "gm.csv"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(logic_bench.BenchError, match=f"^gm record .*{message}"):
+        logic_bench.generated_codes(path)
+
+
+def test_empty_record_fails(tmp_path):
+    path = tmp_path / "gm.csv"
+    path.write_text("")
+    with pytest.raises(logic_bench.BenchError, match="empty"):
+        logic_bench.generated_codes(path)
+
+
+# ------------------------------------------------------------------
 # Reference model
 # ------------------------------------------------------------------
 
@@ -157,8 +201,63 @@ def test_short_window_fault_is_caught(tmp_path):
 @pytest.mark.parametrize("case", ["logic_table_asymmetric.svh", "logic_table_dip.svh",
                                   "logic_table_flat.svh"])
 def test_table_checks_known_answer(tmp_path, case):
+    # The RTL and the model are both given the case table here, so the
+    # table checks are the only ones that can fail.
+    require_tool("iverilog")
     logic = logic_copy(tmp_path / "logic", table=CASES / case)
-    assert figures(run_driver(tmp_path, logic)) == {"failures": 1, "unknown_outputs": 0}
+    logic_bench.write_memory(logic_bench.read_table(CASES / case), tmp_path / logic_bench.MEMORY)
+    image = logic_bench.compile_program("sequencer_tb", "sequencer_tb.sv", logic, tmp_path)
+    assert logic_bench.run_program("sequencer_tb", image, ["failures"], tmp_path) == {"failures": 1}
+
+
+def test_edited_table_fault_is_caught(tmp_path):
+    logic = logic_copy(tmp_path / "logic", patch=FAULTS / "table_entry_edited.patch")
+    result = run_driver(tmp_path, logic)
+    assert figures(result)["failures"] > 0
+    assert "entry 5 is code 9, the generator gives 8" in result.stderr
+
+
+@pytest.mark.parametrize("entries, old, new", [((5, 26), 8, 9), ((0, 31), 2, 1)])
+def test_symmetric_table_edit_is_caught(tmp_path, entries, old, new):
+    text = TABLE.read_text()
+    for index in entries:
+        line = f"5'd{index:<2d}: coefficient = 5'd{old:<2d};"
+        assert line in text
+        text = text.replace(line, f"5'd{index:<2d}: coefficient = 5'd{new:<2d};")
+    table = tmp_path / "table.svh"
+    table.write_text(text)
+
+    logic = logic_copy(tmp_path / "logic", table=table)
+    result = run_driver(tmp_path, logic)
+    assert figures(result)["failures"] > 0
+    for index in entries:
+        assert f"entry {index} is code {new}, the generator gives {old}" in result.stderr
+
+
+@pytest.mark.parametrize("fault", ["short_window.patch", "table_entry_edited.patch"])
+def test_fault_applies_to_product(fault):
+    result = subprocess.run(["git", "apply", "--check", str(FAULTS / fault)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+def test_missing_record_fails(tmp_path):
+    logic = logic_copy(tmp_path / "logic")
+    (logic / "gm_code_typical.csv").unlink()
+    result = run_driver(tmp_path, logic)
+    assert result.returncode != 0
+    assert "gm_code_typical.csv: no such file" in result.stderr
+    assert "failures =" not in result.stdout
+
+
+def test_garbled_record_stops_bench(tmp_path):
+    logic = logic_copy(tmp_path / "logic")
+    record = logic / "gm_code_typical.csv"
+    record.write_text(record.read_text().replace("\n9,6.791880e-04", "\n9,n/a"))
+    result = run_driver(tmp_path, logic)
+    assert result.returncode != 0
+    assert "gm record" in result.stderr and "not numeric" in result.stderr
+    assert "failures =" not in result.stdout
 
 
 def test_unknown_output_count_known_answer(tmp_path):
@@ -166,6 +265,15 @@ def test_unknown_output_count_known_answer(tmp_path):
     result = figures(run_driver(tmp_path, logic))
     assert result["unknown_outputs"] == 1
     assert result["failures"] > 0
+
+
+def test_first_reset_edge_is_checked(tmp_path):
+    # capen[2:0] of trial 0 are unknown after the first reset edge only
+    logic = logic_copy(tmp_path / "logic", patch=CASES / "logic_capen_reset_en.patch")
+    result = run_driver(tmp_path, logic)
+    assert figures(result)["unknown_outputs"] == 3
+    assert "sequencer_reset_tb: 3 unknown_outputs" in result.stderr
+    assert "UNKNOWN trial 0 at 5.859 ns: output bit 31 is x" in result.stderr
 
 
 def test_compile_error_fails(tmp_path):

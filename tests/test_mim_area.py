@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -13,6 +14,7 @@ import pytest
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "blocks", "mim_area.py")
 SMALL  = os.path.join(ROOT, "tests", "cases", "mim_area_small.spice")
+SHEET  = os.path.join(ROOT, "doc", "datasheet.rst")
 
 SMALL_AREA_UM2  = 2 * (4 * 10 * 20 + 2 * 5 * 5) + 30 * 30 + 100 * 100
 RECOMMENDED_UM2 = 174800
@@ -65,6 +67,15 @@ def test_missing_file_fails(tmp_path):
     assert "no such file" in result.stderr
 
 
+def test_cell_defined_twice_fails(tmp_path):
+    copy = tmp_path / "copy.spice"
+    copy.write_text(".subckt leaf a b\nXC a b cap_cmim w=1u l=1u m=1\n.ends leaf\n")
+    result = run("--top", "top", SMALL, copy)
+    assert result.returncode != 0
+    assert f"{copy}:1: cell leaf is defined twice" in result.stderr
+    assert "mim_area_um2" not in result.stdout
+
+
 def test_missing_top_fails():
     result = run("--top", "bhanu", SMALL)
     assert result.returncode != 0
@@ -86,3 +97,25 @@ def test_garbled_netlist_fails(tmp_path, name, body, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert "mim_area_um2" not in result.stdout
+
+
+# ------------------------------------------------------------------
+# The whole IP
+# ------------------------------------------------------------------
+
+# The recipe must pass each leaf once, and the datasheet quotes its figures
+def test_make_target_gives_the_datasheet_figures():
+    if shutil.which("make") is None:
+        pytest.fail("make is not installed")
+    result = subprocess.run(["make", "-s", "--no-print-directory", "mim-area"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+
+    with open(SHEET) as sheet:
+        text = sheet.read()
+    area = re.search(r"^MIM of the whole IP\s+([\d,]+) um2\s+make mim-area$", text, re.M)
+    ratio = re.search(r"The MIM total is ([\d.]+) times", text)
+    assert area and ratio, "the datasheet quotes no MIM total"
+    assert values["mim_area_um2"] == float(area.group(1).replace(",", ""))
+    assert f"{values['mim_ratio']:.3f}" == ratio.group(1)

@@ -316,3 +316,119 @@ def test_spectra_record_fails_on_a_missing_run(tmp_path):
     from model import spectra
     with pytest.raises(blocks.BlockError):
         spectra.record(tmp_path / "runs", tmp_path, ["typical"])
+
+
+# ------------------------------------------------------------------
+# Dynamic range and noise, known answers
+# ------------------------------------------------------------------
+
+REFERENCE = mixer.tone_amplitude(-20.0)
+SWING     = CURRENT * WINDOW / CAP          # 50 mV of held output
+
+
+def reference_corner(quadrature=0.0, follower=1.0, current=CURRENT):
+    """Flat window converting current at the dynamic range's -20 dBm reference."""
+    corner = flat_corner(follower=follower)
+    corner.conversion[7] = mixer.Conversion(current, quadrature, REFERENCE)
+    return corner
+
+
+# The reference gives follower times 50 mV, so 50 uV of noise at a
+# follower of 1 is the output of a tone 60 dB down, at -80 dBm. A linear
+# pair never compresses, so the span runs to the 5 dBm end of the search.
+@pytest.mark.parametrize("follower, floor", [(1.0, -80.0), (0.5, -80.0 + 20 * math.log10(2))])
+def test_dynamic_range_of_a_linear_pair(follower, floor):
+    corner = reference_corner(follower=follower)
+    span, compression, floor_dbm, bounded = mixer.dynamic_range(
+        corner, {7: linear_transfer()}, 0.5, 50e-6, (0.0,))
+    assert bounded and compression == 5.0
+    assert floor_dbm == pytest.approx(floor, abs=1e-6)
+    assert span == pytest.approx(5.0 - floor, abs=1e-6)
+
+
+# With current I (1 + j) the outputs at 0, 45, 90 and 135 degrees are 1, 0,
+# -1 and -sqrt(2) times 50 mV. The largest magnitude sets the gain, so the
+# floor falls 3.01 dB in whichever order the phases come.
+@pytest.mark.parametrize("phases, floor", [
+    ((0.0, 45.0, 90.0, 135.0), -80.0 - 10 * math.log10(2)),
+    ((135.0, 90.0, 45.0, 0.0), -80.0 - 10 * math.log10(2)),
+    ((0.0, 45.0), -80.0),
+    ((45.0, 0.0), -80.0),
+])
+def test_noise_floor_takes_the_largest_phase(phases, floor):
+    corner = reference_corner(quadrature=-CURRENT)
+    span, compression, floor_dbm, _ = mixer.dynamic_range(corner, {7: linear_transfer()}, 0.5, 50e-6, phases)
+    assert floor_dbm == pytest.approx(floor, abs=1e-6)
+    assert span == pytest.approx(compression - floor, abs=1e-6)
+
+
+def test_dynamic_range_runs_down_from_the_compression_point():
+    corner = reference_corner()
+    gate_ratio = 0.5
+    common = 10e-6
+    compression, bounded = mixer.compression_input(corner, {7: linear_transfer(common)}, gate_ratio)
+    span, point, floor_dbm, limited = mixer.dynamic_range(
+        corner, {7: linear_transfer(common)}, gate_ratio, 50e-6, (0.0,))
+    assert not bounded and not limited and point == compression
+    assert floor_dbm == pytest.approx(-80.0, abs=1e-6)
+    assert span == pytest.approx(compression + 80.0, abs=1e-6)
+    assert span > 0
+
+
+def test_dynamic_range_of_a_silent_model_fails():
+    with pytest.raises(mixer.ModelError, match="output is zero"):
+        mixer.dynamic_range(reference_corner(current=0.0), {7: linear_transfer()}, 0.5, 50e-6, (0.0,))
+
+
+# Core noise of 4 pA/rtHz at the LO alone gives 8/pi^2 (4 pA)^2 at baseband,
+# and half of that over the 250 ns window on 50 pF leaves 80/pi uV. The
+# buffer's noise lies only at half the clock, where the read-out average
+# keeps (2/pi)^2 of it, over a 1 MHz triangle: 10 nV/rtHz gives 20/pi uV.
+# The reset leaves 2kT/C. The follower scales the window and reset terms.
+def test_output_noise_known_answer():
+    corner = flat_corner(follower=0.8)
+    core = {7: (np.array([1e8, 1e9, 2e9, 3e9, 1e10]), np.array([1e-30, 4e-12, 1e-30, 1e-30, 1e-30]))}
+    half = CLOCK / 2
+    buffer = (np.array([0.0, half - 1e6, half, half + 1e6, 2 * half]), np.array([0.0, 0.0, 1e-8, 0.0, 0.0]))
+
+    noise = mixer.output_noise(corner, core, buffer, 1e9, 27.0)
+    window = 0.8 * 80e-6 / math.pi
+    reset = 0.8 * math.sqrt(2 * 1.380649e-23 * 300.15 / CAP)
+    follower = 20e-6 / math.pi
+    assert noise["window"] == pytest.approx(window, rel=1e-9)
+    assert noise["reset"] == pytest.approx(reset, rel=1e-9)
+    assert noise["buffer"] == pytest.approx(follower, rel=1e-9)
+    assert noise["total"] == pytest.approx(math.sqrt(window ** 2 + reset ** 2 + follower ** 2), rel=1e-9)
+
+
+def test_reset_noise_follows_the_temperature():
+    corner = flat_corner()
+    core = {7: (np.array([1e8, 1e9, 1e10]), np.array([1e-30, 1e-30, 1e-30]))}
+    buffer = (np.array([0.0, 1e9]), np.array([0.0, 0.0]))
+    cold = mixer.output_noise(corner, core, buffer, 1e9, -40.0)
+    hot = mixer.output_noise(corner, core, buffer, 1e9, 125.0)
+    assert hot["reset"] / cold["reset"] == pytest.approx(math.sqrt(398.15 / 233.15), rel=1e-9)
+    assert cold["total"] == pytest.approx(cold["reset"], rel=1e-9)
+
+
+# Codes 4 and 5 take the densities of 3 and 7, the nearest in gm, and the
+# leak (C/leak = 50 clock periods) weights a cycle k by exp(-(63 - 2k)/50),
+# so the two halves of the window count unequally and their order shows.
+@pytest.mark.parametrize("table, early, late", [([4] * 16 + [5] * 16, 0.25, 1.0),
+                                                ([5] * 16 + [4] * 16, 1.0, 0.25)])
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_window_noise_of_a_leaky_two_code_window(table, early, late, order):
+    corner = flat_corner(leak=CAP * CLOCK / 50, table=table)
+    corner.gm.update({3: GM / 2, 4: 0.6 * GM, 5: 0.8 * GM, 7: GM})
+    frequency = np.array([1e8, 1e9, 2e9, 3e9, 1e10])
+    spectra = {3: (frequency, np.array([1e-30, 2e-12, 1e-30, 1e-30, 1e-30])),
+               7: (frequency, np.array([1e-30, 4e-12, 1e-30, 1e-30, 1e-30]))}
+    densities = {code: spectra[code] for code in order}
+
+    rate = 1 / 50
+    late_sum = math.exp(-rate) * (1 - math.exp(-32 * rate)) / (1 - math.exp(-2 * rate))
+    early_sum = math.exp(-32 * rate) * late_sum
+    mixed = 8 / math.pi ** 2 * 16e-24
+    variance = mixed / 2 * PERIOD * (early * early_sum + late * late_sum)
+    noise = mixer.window_noise(corner, densities, 1e9)
+    assert noise == pytest.approx(math.sqrt(variance) / CAP, rel=1e-9)

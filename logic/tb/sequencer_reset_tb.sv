@@ -86,8 +86,10 @@ module sequencer_reset_tb;
   // One trial
   // ----------------------------------------------------------------
 
-  // Reset for a few cycles, then a whole window and hold. Every output bit
-  // is checked from the end of the reset on.
+  // Reset for a few cycles, then a whole window and hold. Every register
+  // loads a constant or a function of sel on a rising edge with rst_n low,
+  // so every output bit must be 0 or 1 from the first reset edge on, and
+  // is checked at that edge and every later one.
   task automatic trial(input int number);
     unknown_bits = '0;
     sel = 2'(number);
@@ -97,9 +99,7 @@ module sequencer_reset_tb;
       if (cycle == RESET_CYCLES)
         rst_n = 1'b1;
       #(PERIOD / 2) clk = 1'b1;
-      #(PERIOD / 4);
-      if (cycle >= RESET_CYCLES - 1)
-        check(number);
+      #(PERIOD / 4) check(number);
       #(PERIOD / 4) clk = 1'b0;
     end
 
