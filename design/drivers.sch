@@ -79,7 +79,20 @@ C {opin.sym} -400 940 0 0 {name=p_q32 lab=q32}
 C {opin.sym} -400 960 0 0 {name=p_q33 lab=q33}
 C {opin.sym} -400 980 0 0 {name=p_q34 lab=q34}
 C {opin.sym} -400 1000 0 0 {name=p_q35 lab=q35}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 0 0 0 {name=x[35:0] VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 160 0 0 0 {name=l2698719505 lab=d35,d34,d33,d32,d31,d30,d29,d28,d27,d26,d25,d24,d23,d22,d21,d20,d19,d18,d17,d16,d15,d14,d13,d12,d11,d10,d9,d8,d7,d6,d5,d4,d3,d2,d1,d0}
-C {lab_pin.sym} 240 0 0 1 {name=l211655048 lab=q35,q34,q33,q32,q31,q30,q29,q28,q27,q26,q25,q24,q23,q22,q21,q20,q19,q18,q17,q16,q15,q14,q13,q12,q11,q10,q9,q8,q7,q6,q5,q4,q3,q2,q1,q0}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 0 0 0 {name=x[34:0] VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 160 0 0 0 {name=l2698719505 lab=d34,d33,d32,d31,d30,d29,d28,d27,d26,d25,d24,d23,d22,d21,d20,d19,d18,d17,d16,d15,d14,d13,d12,d11,d10,d9,d8,d7,d6,d5,d4,d3,d2,d1,d0}
+C {lab_pin.sym} 240 0 0 1 {name=l211655048 lab=q34,q33,q32,q31,q30,q29,q28,q27,q26,q25,q24,q23,q22,q21,q20,q19,q18,q17,q16,q15,q14,q13,q12,q11,q10,q9,q8,q7,q6,q5,q4,q3,q2,q1,q0}
 T {smallest kit inverter, loads are under 20 fF} 160 50 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 200 0 0 {name=x35 VDD=vdd_hold VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 160 200 0 0 {name=l3000000001 lab=d35}
+C {lab_pin.sym} 240 200 0 1 {name=l3000000002 lab=q35}
+T {hold_n driver on a filtered rail: the fold's series switches and the
+mirror's off switch take its level as their gate drive in the window} 160 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RH w=0.5u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 170 0 1 {name=l3000000003 lab=VDD}
+C {lab_pin.sym} 400 230 0 1 {name=l3000000004 lab=vdd_hold}
+T {10 kohm, with CH a 27 MHz corner} 440 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CH model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 170 0 1 {name=l3000000005 lab=vdd_hold}
+C {lab_pin.sym} 600 230 0 1 {name=l3000000006 lab=VSS}
+T {0.6 pF, droops 70 mV as hold_n rises at reset} 640 190 0 0 0.2 0.2 {}

@@ -42,6 +42,7 @@ set ring_width    0.4    ;# tap ring
 set ring_margin   0.6    ;# ring to the nearest shape inside it
 set channel_gap   0.6    ;# diffusion or gate contact to the first track
 set strap_via     0.5    ;# strip via kept at the bottom of each strip
+set x_tail        5.5    ;# tail risers, in the pair and in the core
 set mirror_unit   2      ;# fingers in one tail mirror unit
 
 # Generator geometry: gate pitch l + 0.38, a unit 0.30 wider than its
@@ -430,12 +431,21 @@ end
 
 begin gm
 
+# The tail follows VDD, so every coupling from it to xp must match the one
+# to xn. The xn units are turned so that each fold-node strip has one tail
+# strip and one strip of the other fold node beside it. The tail track lies
+# nearest the row, and a second tail track under xn gives xn the neighbour
+# that the first gives xp.
 same gm.M1 gm.M2
 lassign [halves gm.M1] w l n
 set a [list $w $l $n tail xp rf_p]
 set b [list $w $l $n tail xn rf_n]
-row pair pmos 0 [mirrored [list [list $w $l 1 tail tail {}] $a $b]]
-finish {rf_p rf_n} {xp tail xn} tail {{rf_p rf_n} {xp xn}}
+row pair pmos 0 [mirrored [list [list $w $l 1 tail tail {}] $a [flip $b]]]
+reach tail_low -$x_tail
+reach tail_low $x_tail
+finish {rf_p rf_n} {tail xp xn tail_low} tail {{rf_p rf_n} {xp xn}}
+riser -$x_tail pair.bottom.tail pair.bottom.tail_low
+riser $x_tail pair.bottom.tail pair.bottom.tail_low
 
 foreach net {tail rf_p rf_n xp xn} {pin pair $net}
 
@@ -554,7 +564,6 @@ set ring_gap         1.0   ;# leaves to the substrate ring
 # Inter-leaf wires: metal4 runs down, metal5 runs across
 set x_fold_node   1.2
 set x_out         3.0
-set x_tail        5.5
 set x_feed        6.3
 set x_vdd         7.5
 set x_vss         10.0
@@ -612,6 +621,14 @@ proc hline {layer y x0 x1} {
     global track_width via_end
     set half [expr {$track_width / 2.0}]
     rect $layer [expr {min($x0, $x1) - $via_end}] [expr {$y - $half}] [expr {max($x0, $x1) + $via_end}] [expr {$y + $half}]
+}
+
+# A line's end at the cell's edge: vline and hline run via_end past their
+# ends, so a line that leaves at an edge is drawn from just inside it and
+# ends, with its port, exactly at the edge.
+proc inside {edge inner} {
+    global via_end
+    return [expr {$edge > $inner ? $edge - $via_end : $edge + $via_end}]
 }
 
 # metal3 track to a metal4 line, and on to metal5
@@ -687,13 +704,13 @@ pair_of_lines $x_feed $ya $yb [list $ya $yb]
 # VDD from the top edge to the reset and mirror rails
 set ya [track_at xreset reset switch.bottom.VDD]
 set yb [track_at xmirror tail_mirror mirror.bottom.VDD]
-pair_of_lines $x_vdd $edge_top $yb [list $ya $yb]
+pair_of_lines $x_vdd [inside $edge_top $yb] $yb [list $ya $yb]
 
 # Outputs from the top edge through the reset switches to the quad, out_p
 # on the left and out_n on the right over the same span
 set out_low [expr {min([track_at xquad quad switch.bottom.out_p], [track_at xquad quad switch.bottom.out_n])}]
 foreach {net x} [list out_p -$x_out out_n $x_out] {
-    vline m4 $x $edge_top $out_low
+    vline m4 $x [inside $edge_top $out_low] $out_low
     drop $x [track_at xreset reset switch.bottom.$net]
     drop $x [track_at xquad quad switch.bottom.$net]
 }
@@ -701,7 +718,7 @@ foreach {net x} [list out_p -$x_out out_n $x_out] {
 # VSS: fold and quad rails, down to the ring at the bottom edge
 set ya [track_at xfold fold fixed.bottom.VSS]
 foreach x [list -$x_vss $x_vss] {
-    vline m4 $x $ya $edge_bottom
+    vline m4 $x $ya [inside $edge_bottom $ya]
     drop $x $ya
     drop $x [track_at xfold fold window.bottom.VSS]
     drop $x [track_at xquad quad switch.bottom.VSS]
@@ -721,38 +738,38 @@ drop 0 [track_at xfold fold fixed.bottom.VSS]
 # series switches, clear of the fold's feed line in metal4
 set ya [track_at xmirror tail_mirror off.top.hold_n]
 set yb [track_at xfold fold series.top.hold_n]
-vline m5 0 $edge_top $yb
+vline m5 0 [inside $edge_top $yb] $yb
 lift 0 $ya
 lift 0 $yb
 
 # LO from the bottom edge, both lines over the same span
 set lo_high [expr {max([track_at xquad quad switch.top.lo_p], [track_at xquad quad switch.top.lo_n])}]
 foreach {net x} [list lo_p -$x_lo lo_n $x_lo] {
-    vline m4 $x $lo_high $edge_bottom
+    vline m4 $x $lo_high [inside $edge_bottom $lo_high]
     drop $x [track_at xquad quad switch.top.$net]
 }
 
 # Reset gate from the top edge
 set ya [track_at xreset reset switch.top.rst_g]
-vline m4 -$x_rst $edge_top $ya
+vline m4 -$x_rst [inside $edge_top $ya] $ya
 drop -$x_rst $ya
 
 # RF inputs across metal5 to the side edges, rf_p left and rf_n right
 foreach {net x edge} [list rf_p -$x_rf $edge_left rf_n $x_rf $edge_right] {
     set ya [track_at xpair gm pair.top.$net]
-    hline m5 $ya $x $edge
+    hline m5 $ya $x [inside $edge $x]
     lift $x $ya
 }
 
 # Mirror input and gate, and the fixed sinks' bias, to the side edges
 set ya [track_at xmirror tail_mirror mirror.bottom.in]
-hline m5 $ya -0.6 $edge_left
+hline m5 $ya -0.6 [inside $edge_left -0.6]
 via via4 -0.6 $ya
 set ya [track_at xmirror tail_mirror mirror.top.g]
-hline m5 $ya $x_gate $edge_right
+hline m5 $ya $x_gate [inside $edge_right $x_gate]
 lift $x_gate $ya
 set ya [track_at xfold fold fixed.top.vbn]
-hline m5 $ya -$x_vbn $edge_left
+hline m5 $ya -$x_vbn [inside $edge_left -$x_vbn]
 lift -$x_vbn $ya
 
 # Ports at the edges, in the order of the core's subcircuit

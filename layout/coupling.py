@@ -19,6 +19,31 @@ PAIRS = [("xp", "xn"), ("out_p", "out_n")]
 LO_NETS = ("lo_p", "lo_n")
 FOLD_NETS = ("xp", "xn")
 
+# Each coupling against its mirror image about the pair's axis
+MIRRORED = [
+    (("xp", "tail"),   ("xn", "tail")),
+    (("xp", "out_p"),  ("xn", "out_n")),
+    (("xp", "out_n"),  ("xn", "out_p")),
+    (("xp", "rf_p"),   ("xn", "rf_n")),
+    (("xp", "rf_n"),   ("xn", "rf_p")),
+    (("xp", "hold_n"), ("xn", "hold_n")),
+    (("xp", "feed"),   ("xn", "feed")),
+    (("xp", "VSS"),    ("xn", "VSS")),
+    (("out_p", "VSS"), ("out_n", "VSS")),
+    (("out_p", "VDD"), ("out_n", "VDD")),
+]
+
+# Nets that carry the supply ripple in the window: the supply, the tail and
+# the pair's gates, which follow it by design, the loads on their caps to
+# VDD, and the lines that the drivers hold high. Their couplings into xp
+# against xn become a differential current that the LO mixes into the band.
+VDD_FOLLOWING = ("VDD", "tail", "g", "dac_out", "rf_p", "rf_n", "out_p", "out_n", "hold_n", "rst_g")
+
+# 0.15 fF gives 2 pi 2.4 GHz 0.15 fF 30 mV = 68 nA into one fold node, about
+# 0.13 mV at the output for a supply tone 2 MHz from the LO, under half of
+# the 0.3 mV aimed for there.
+VDD_IMBALANCE_BOUND_FF = 0.15
+
 
 class CouplingError(Exception):
     pass
@@ -85,6 +110,16 @@ def figures(capacitors):
         for fold in FOLD_NETS:
             result[f"{lo}_{fold}_ff"] = 1e15 * between(capacitors, lo, fold)
 
+    for (first, first_to), (second, second_to) in MIRRORED:
+        name = f"{first}_{first_to}_vs_{second}_{second_to}"
+        result[f"{name}_ff"] = 1e15 * between(capacitors, first, first_to)
+        result[f"{name}_mirror_ff"] = 1e15 * between(capacitors, second, second_to)
+    into = {fold: sum(between(capacitors, fold, net) for net in VDD_FOLLOWING) for fold in FOLD_NETS}
+    result["vdd_following_xp_ff"] = 1e15 * into["xp"]
+    result["vdd_following_xn_ff"] = 1e15 * into["xn"]
+    result["vdd_following_imbalance_ff"] = 1e15 * (into["xp"] - into["xn"])
+    result["vdd_following_bound_ff"] = VDD_IMBALANCE_BOUND_FF
+
     # LO charge into each fold node at an edge, where lo_p rises and lo_n falls
     into_xp = result["lo_p_xp_ff"] - result["lo_n_xp_ff"]
     into_xn = result["lo_p_xn_ff"] - result["lo_n_xn_ff"]
@@ -115,6 +150,10 @@ def main(arguments):
         print(f"{name} = {number:.4g}")
     if len(arguments) == 2:
         write(result, arguments[1], arguments[0])
+    if abs(result["vdd_following_imbalance_ff"]) > VDD_IMBALANCE_BOUND_FF:
+        print(f"coupling: the VDD-following nets couple {result['vdd_following_imbalance_ff']:+.3f} fF more into xp "
+              f"than into xn, over the {VDD_IMBALANCE_BOUND_FF} fF bound", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -40,6 +40,39 @@ def test_lo_imbalance_and_its_offset():
     assert result["lo_offset_mv"] == pytest.approx(11.9 * 0.25)
 
 
+def test_mirrored_pairs_are_listed_side_by_side():
+    result = known()
+    assert result["xp_VSS_vs_xn_VSS_ff"] == pytest.approx(11)
+    assert result["xp_VSS_vs_xn_VSS_mirror_ff"] == pytest.approx(8)
+    assert result["out_p_VSS_vs_out_n_VSS_ff"] == pytest.approx(40)
+    assert result["out_p_VSS_vs_out_n_VSS_mirror_ff"] == pytest.approx(41)
+
+
+def test_vdd_following_imbalance_carries_its_sign(tmp_path):
+    text = (CASES / "coupling_core.spice").read_text()
+    extra = "C20 tail xp 5f\nC21 xn tail 4.9f\nC22 out_p xn 3f\nC23 xp out_n 3.05f\n.ends core"
+    path = tmp_path / "tail.spice"
+    path.write_text(text.replace(".ends core", extra, 1))
+    result = coupling.figures(coupling.read_capacitors(path))
+    assert result["vdd_following_xp_ff"] == pytest.approx(5 + 3.05)
+    assert result["vdd_following_xn_ff"] == pytest.approx(4.9 + 3)
+    assert result["vdd_following_imbalance_ff"] == pytest.approx(0.15)
+    assert result["xp_tail_vs_xn_tail_ff"] == pytest.approx(5)
+    assert result["xp_tail_vs_xn_tail_mirror_ff"] == pytest.approx(4.9)
+
+    swapped = path.read_text().replace("xp", "X_A").replace("xn", "xp").replace("X_A", "xn")
+    path.write_text(swapped)
+    assert coupling.figures(coupling.read_capacitors(path))["vdd_following_imbalance_ff"] == pytest.approx(-0.15)
+
+
+@pytest.mark.parametrize("into_xp, code", [("5.0f", 0), ("5.1f", 1), ("4.8f", 0), ("4.7f", 1)])
+def test_command_fails_over_the_bound(tmp_path, into_xp, code):
+    text = (CASES / "coupling_core.spice").read_text()
+    path = tmp_path / "tail.spice"
+    path.write_text(text.replace(".ends core", f"C20 tail xp {into_xp}\nC21 xn tail 4.9f\n.ends core", 1))
+    assert coupling.main([str(path)]) == code
+
+
 def test_swapped_lo_lines_swap_the_sign(tmp_path):
     text = (CASES / "coupling_core.spice").read_text()
     swapped = text.replace("lo_p", "LO_A").replace("lo_n", "lo_p").replace("LO_A", "lo_n")

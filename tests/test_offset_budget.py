@@ -50,6 +50,63 @@ def test_unknown_cell_fails():
         offset_budget.without_mismatch(CELLS, [], only="nocell")
 
 
+CORE = (Path(__file__).parent / "cases" / "budget_core.spice").read_text()
+
+
+def test_core_group_keeps_its_devices_alone():
+    text = offset_budget.without_mismatch(CORE + CELLS, [], only="core/pair")
+    assert not any("mm_ok" in line for line in device_lines(text, "X2") + device_lines(text, "X3"))
+    for name in ("X0", "X1", "X4", "X5", "X6", "XM1", "XMFP"):
+        assert device_lines(text, name)[0].endswith(" mm_ok=0"), name
+    assert "mm_ok" not in device_lines(text, "Cw1")[0]
+
+
+def test_core_groups_split_by_model_and_gate():
+    kept = {}
+    for group in offset_budget.CORE_GROUPS:
+        text = offset_budget.without_mismatch(CORE, [], only=f"core/{group}")
+        kept[group] = sorted(line.split()[0] for line in text.split("\n")
+                             if line.startswith("X") and "mm_ok" not in line)
+    assert kept == {"pair": ["X2", "X3"], "mirror": ["X0"], "reset": ["X4"], "quad": ["X1"], "fold": ["X5", "X6"],
+                    "series": ["X5"], "sinks": ["X6"]}
+
+
+def test_unknown_or_empty_group_fails():
+    with pytest.raises(offset_budget.BudgetError):
+        offset_budget.without_mismatch(CORE, [], only="core/nogroup")
+    with pytest.raises(offset_budget.BudgetError):
+        offset_budget.without_mismatch(CELLS, [], only="quad/pair")
+
+
+# ------------------------------------------------------------------
+# Supply cases
+# ------------------------------------------------------------------
+
+ZERO_DECK = """Bhanu case ripple_000
+.param aripple = 0.03
+.param kstep = 1.5
+.param flo = 2.4e+09
+.include stimulus.spice
+.control
+run
+.endc
+"""
+
+
+def test_supply_deck_sets_the_tone_and_the_step():
+    deck = offset_budget.supply_deck(ZERO_DECK, 2.398e9)
+    assert ".param kstep = 1\n" in deck and "kstep = 1.5" not in deck
+    lines = deck.split("\n")
+    assert lines[lines.index(".include stimulus.spice") + 1] == ".param fripple = 2.398e+09"
+
+
+def test_supply_deck_without_its_lines_fails():
+    with pytest.raises(offset_budget.BudgetError):
+        offset_budget.supply_deck(ZERO_DECK.replace(".param kstep = 1.5\n", ""), 2.398e9)
+    with pytest.raises(offset_budget.BudgetError):
+        offset_budget.supply_deck(ZERO_DECK.replace(".include stimulus.spice\n", ""), 2.398e9)
+
+
 # ------------------------------------------------------------------
 # Sizes and header
 # ------------------------------------------------------------------
