@@ -130,7 +130,7 @@ block_figures = for log in $(1)/spec/*/*/run.log; do \
 # table[0] to table[15], as the window run's k0 to k15
 TABLE_CODES = $(foreach index,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,--at k$(index)=$(call table_code,$(index)))
 
-.PHONY: table review-op review-ac review-filter review-window offset-budget mim-area
+.PHONY: table review-op review-ac review-filter review-window offset-budget mim-area near-lo-seeds supply-paths
 
 # The table is committed. Run this after a change to the DAC, mirror or pair.
 table: netlists
@@ -176,6 +176,43 @@ offset-budget: all
 	$(PYTHON) benches/blocks/offset_budget.py $(OFFSET_OUT)/base/spec/zero/typical $(OFFSET_OUT)/runs \
 		--seeds 20 --jobs $(OFFSET_JOBS) --variant all: --variant quad_only:only=quad \
 		--variant buffer_only:only=buffer
+
+# The zero bench's cases with a 30 mV supply tone 2 MHz under the 2.4 GHz
+# LO, the pair's n-well junction added: the offset row's 20 seeds at
+# typical, and one case at fast_hot_low, the pair's thinnest margin.
+NEAR_LO_OUT  ?= build/near_lo
+NEAR_LO_JOBS ?= 4
+NEAR_LO      := 2.398e9
+
+near-lo-seeds: all
+	BHANU_CASE_JOBS=3 signoff sim signoff/bhanu.toml zero --corner typical --samples 0 -j 1 \
+		--out $(NEAR_LO_OUT)/typical
+	$(PYTHON) benches/blocks/offset_budget.py $(NEAR_LO_OUT)/typical/spec/zero/typical $(NEAR_LO_OUT)/seeds \
+		--ripple $(NEAR_LO) --well --seeds 20 --jobs $(NEAR_LO_JOBS) --variant all: \
+		--record $(RECORDS)/near_lo_seeds.csv
+	{ echo '# written by make near-lo-seeds'; echo 'include = "signoff/bhanu.toml"'; \
+	  sed '/^include/d' benches/crossings.toml; } > $(NEAR_LO_OUT)/crossing.toml
+	BHANU_CASE_JOBS=3 signoff sim $(NEAR_LO_OUT)/crossing.toml zero --corner fast_hot_low --samples 0 -j 1 \
+		--out $(NEAR_LO_OUT)/fast_hot_low
+	$(PYTHON) benches/blocks/offset_budget.py $(NEAR_LO_OUT)/fast_hot_low/spec/zero/fast_hot_low \
+		$(NEAR_LO_OUT)/crossing --ripple $(NEAR_LO) --well --nominal --jobs 1 --variant fast_hot_low: \
+		--record $(RECORDS)/near_lo_fast_hot_low.csv
+
+# The differential quad current per volt of VDD ripple at the peak code with
+# a static LO, at 50 MHz and 2.398 GHz, over 20 seeds with the mismatch of
+# every block and of one block at a time. Records in doc/records.
+SUPPLY_PATHS_OUT ?= build/supply_paths
+SUPPLY_PATH_VARIANTS = all: pair:only=core/pair quad:only=core/quad series:only=core/series \
+	sinks:only=core/sinks mirror:only=core/mirror reset:only=core/reset dac:only=dac \
+	bias:only=bias filter:only=filter rf_term:only=rf_term
+
+supply-paths: all
+	signoff sim $(BLOCKS) supply_ac --corner typical --samples 2 -j 1 --out $(SUPPLY_PATHS_OUT)/base
+	@for figure in mixed_ua_50mhz mixed_ua_2398mhz; do \
+		$(PYTHON) benches/blocks/offset_budget.py $(SUPPLY_PATHS_OUT)/base/spec/supply_ac/typical_sample_1 \
+			$(SUPPLY_PATHS_OUT)/$$figure --figure $$figure --seeds 20 --jobs $(NEAR_LO_JOBS) \
+			$(SUPPLY_PATH_VARIANTS:%=--variant %) --record $(RECORDS)/supply_paths_$$figure.csv || exit 1; \
+	done
 
 mim-area: netlists
 	$(PYTHON) benches/blocks/mim_area.py --top bhanu design/bhanu.spice design/core.spice \
@@ -263,6 +300,34 @@ spectra: all
 	BHANU_CASE_JOBS=2 signoff sim model/spectra.toml spectra --corner $(SPECTRA_CORNERS) \
 		--samples 0 -j 3 --out $(SPECTRA_OUT)
 	$(PYTHON) -m model.spectra record $(SPECTRA_OUT) $(RECORDS) $(SPECTRA_CORNERS)
+
+SUPPLY_OUT        ?= build/supply_band
+SUPPLY_EXTREMES   ?= slow_cold,fast_hot
+SUPPLY_SAMPLES    ?= 20
+SUPPLY_LO_SAMPLES ?= 3
+SUPPLY_JOBS       ?= 2
+
+.PHONY: supply-band
+
+# The model's supply figure against ripple frequency at typical over its
+# samples and at the other corners, and the transistor cases 2 MHz under
+# the LO on the first samples, recorded in doc/records. Each signoff sim
+# with samples runs the nominal corner too. signoff sim exits non-zero
+# while a row is missed (the stretch row too), so its status is ignored and
+# the record step fails on any run that printed no figures.
+supply-band: all
+	rm -rf $(SUPPLY_OUT)
+	-signoff sim signoff/bhanu.toml supply --corner typical --samples $(SUPPLY_SAMPLES) -j $(SUPPLY_JOBS) \
+		--out $(SUPPLY_OUT)/model_typical
+	$(if $(SUPPLY_EXTREMES),-signoff sim signoff/bhanu.toml supply --corner $(SUPPLY_EXTREMES) \
+		--samples 0 -j $(SUPPLY_JOBS) --out $(SUPPLY_OUT)/model_extremes)
+	-BHANU_CASE_JOBS=2 signoff sim signoff/bhanu.toml supply_lo --corner typical \
+		--samples $(SUPPLY_LO_SAMPLES) -j $(SUPPLY_JOBS) --out $(SUPPLY_OUT)/lo_typical
+	$(if $(SUPPLY_EXTREMES),-BHANU_CASE_JOBS=2 signoff sim signoff/bhanu.toml supply_lo --corner $(SUPPLY_EXTREMES) \
+		--samples 0 -j $(SUPPLY_JOBS) --out $(SUPPLY_OUT)/lo_extremes)
+	$(PYTHON) -m model.supply record $(SUPPLY_OUT) $(RECORDS)/supply_band.csv \
+		--samples $(SUPPLY_SAMPLES) --lo-samples $(SUPPLY_LO_SAMPLES) \
+		$(if $(SUPPLY_EXTREMES),--extremes $(SUPPLY_EXTREMES))
 
 # The window sequencer through the OpenROAD flow into build/flow
 flow:

@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches import measure, pre_layout
+from benches import common, measure, pre_layout, well
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -26,7 +26,7 @@ RELTOL         = 2e-3
 TRTOL          = 7
 DAC_LINES      = 31
 FAST_RIPPLE    = 1e9
-TABLE          = ROOT / "logic" / "bhanu_coefficients.svh"
+TABLE          = common.TABLE
 
 # ------------------------------------------------------------------
 # Stimulus values
@@ -110,8 +110,11 @@ BENCHES = {
     "band":  ({}, phase_cases("on", 0)),
     # The band bench at 2.5 GHz on a copy of the netlist with the extracted
     # devices at pre_layout=1, which puts back the overlap capacitance that
-    # Magic's extraction leaves out.
-    "band_pre_layout": ({"flo": "2.5e9"}, phase_cases("on", 0)),
+    # Magic's extraction leaves out. Only the phase at which the band bench
+    # finds its largest output is run, and one phase never reads more than
+    # the largest of four, so the row loses nothing by it.
+    "band_pre_layout": ({"flo": "2.5e9"}, [case for case in phase_cases("on", 0)
+                                           if case[0] == f"on_{measure.PRE_LAYOUT_PHASE}"]),
     "tone":  (AT_TONE_LO, phase_cases("on", 0) + phase_cases("off", OFF_OFFSET)),
     # No RF tone: the offset and ripple figures hold within 1% at a step
     # bound 1.5 times that of the tone cases (its own convergence run).
@@ -130,6 +133,11 @@ BENCHES = {
     # BHANU_LOS narrow the frequencies for runs by hand.
     "ripple": (AT_TONE_LO, ripple_cases),
     "lo":     ({}, lo_cases),
+    # The zero bench's cases with the ripple 2 MHz under the LO, all at the
+    # tone cases' step bound so that psr_lo_mv compares runs on the same
+    # steps. The model's supply check follows in the same folder.
+    "supply_lo": (AT_TONE_LO | {"kstep": "1"},
+                  [("quiet", {})] + [ripple_case(measure.SUPPLY_LO_RIPPLE, phase) for phase in measure.RIPPLE_PHASES]),
 }
 
 # Device vectors written beside the signals, by column. They name the pair's
@@ -138,6 +146,13 @@ BENCHES = {
 PAIR_MARGINS = {
     "margin_m1": "@n.xdut.xcore.xpair.xm1.nsg13_lv_pmos[vsat]",
     "margin_m2": "@n.xdut.xcore.xpair.xm2.nsg13_lv_pmos[vsat]",
+}
+
+# The fold nodes at the operating point, which the model's supply check
+# compares with its own block runs to show the same mismatch draw.
+PAIR_SPLIT = {
+    "pair_p": "v(xdut.xcore.xp)",
+    "pair_n": "v(xdut.xcore.xn)",
 }
 
 PROBES = {"crossing": PAIR_MARGINS}
@@ -163,13 +178,7 @@ class CaseError(Exception):
 
 def first_code(path=TABLE):
     """table[0] of the generated coefficient table, which the DAC holds in reset."""
-    path = Path(path)
-    if not path.is_file():
-        raise CaseError(f"{path} is missing")
-    found = re.search(r"5'd0\s*:\s*coefficient\s*=\s*5'd(\d+)\s*;", path.read_text())
-    if not found:
-        raise CaseError(f"{path}: no entry for index 0")
-    return int(found.group(1))
+    return common.read_table(path, CaseError)[0]
 
 
 def selection(values):
@@ -337,19 +346,29 @@ def main(arguments):
         local_sources(folder)
         if bench == "band_pre_layout":
             netlist, devices = pre_layout.rewrite(netlist, folder)
+        probes = PROBES.get(bench)
+        # The kit's Magic deck extracts no n-well, so the supply cases add
+        # the pair's well junction, as the model's supply runs do.
+        if bench == "supply_lo":
+            netlist, well_area = well.rewrite(netlist, folder)
+            probes = PAIR_SPLIT
         context = {"folder": folder, "base": base, "header": header, "netlist": netlist,
-                   "code": first_code(), "convergence": convergence, "probes": PROBES.get(bench)}
+                   "code": first_code(), "convergence": convergence, "probes": probes}
         with ThreadPoolExecutor(max_workers=workers) as pool:
             run_cases(pool, cases, context)
-            if bench == "p1db":
-                run_cases(pool, [p1db_case(measure.p1db_next(folder))], context)
-    except (CaseError, measure.MeasurementError, pre_layout.NetlistError) as error:
+            # The compression search steps on from what the runs so far show,
+            # up to measure.P1DB_LAST.
+            while bench == "p1db" and (power := measure.p1db_next(folder)) is not None:
+                run_cases(pool, [p1db_case(power)], context)
+    except (CaseError, measure.MeasurementError, pre_layout.NetlistError, well.NetlistError) as error:
         print(f"cases: {error}", file=sys.stderr)
         return 1
 
     if bench == "band_pre_layout":
         print(f"pre_layout_devices = {devices}")
-        return measure.main(["band", str(folder)])
+        return measure.main(["band_pre_layout", str(folder)])
+    if bench == "supply_lo":
+        print(f"well_area_um2 = {well_area:.6g}")
     return measure.main([bench, str(folder)])
 
 

@@ -5,8 +5,7 @@
 import sys
 from pathlib import Path
 
-from benches import pre_layout
-from model import blocks
+from benches import common, pre_layout
 
 DECK    = Path(__file__).resolve().parent / "leaves" / "core.sp"
 FIGURES = ("gm_low_ms", "gm_2500mhz_ms", "pair_gm_ms", "share_2500mhz", "eta_2500mhz")
@@ -19,18 +18,18 @@ def deck(header, netlist):
 
 def main():
     try:
-        header, netlist, folder = blocks.environment()
-    except blocks.BlockError as error:
+        header, netlist, folder = common.environment()
+    except common.RunError as error:
         print(f"core_bench: {error}", file=sys.stderr)
         return 2
 
     # The extraction as signoff gives it, then every extracted device at
     # pre_layout=1, which puts back the overlap capacitance that Magic leaves out
     try:
-        extracted = blocks.run(folder, "core", deck(header, netlist), FIGURES)
+        extracted = common.run_deck(folder, "core", deck(header, netlist), FIGURES)
         copy, devices = pre_layout.rewrite(netlist, folder)
-        restored = blocks.run(folder, "core_pre_layout", deck(header, copy), FIGURES)
-    except (blocks.BlockError, pre_layout.NetlistError) as error:
+        restored = common.run_deck(folder, "core_pre_layout", deck(header, copy), FIGURES)
+    except (common.RunError, pre_layout.NetlistError) as error:
         print(f"core_bench: {error}", file=sys.stderr)
         return 1
 

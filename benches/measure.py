@@ -14,6 +14,7 @@ AVERAGE_CYCLES = 1
 MINIMUM_ROWS   = 10
 
 PHASES = ("000", "045", "090", "135")
+PRE_LAYOUT_PHASE = "045"
 SELS   = (0, 1, 2, 3)
 
 CROSSING_LOS     = (5e7, 2.5e9)
@@ -22,10 +23,12 @@ OPENING_CYCLES   = 2
 
 RIPPLE_PHASES      = ("000", "090")
 RIPPLE_FREQUENCIES = (1e6, 1e7, 5e7, 2e8, 1e9, 2e9, 2.39e9, 2.4e9)
+SUPPLY_LO_RIPPLE   = 2.398e9
 SWEEP_LOS          = (5e7, 2.5e8, 5e8, 1e9, 1.5e9, 2e9, 2.5e9)
 
 P1DB_FIRST     = (-20.0, -12.0)
 P1DB_STEP      = 4.0
+P1DB_LAST      = 0.0
 COMPRESSION_DB = -1.0
 
 
@@ -274,6 +277,7 @@ def open_circuit_amplitude(dbm):
 SIGNAL_COLUMNS = ("time", "vif", "vload", "rstn", "clk", "below_p", "below_n")
 SUPPLY_COLUMNS = ("time", "vsupply", "isupply", "rstn", "clk")
 PAIR_COLUMNS   = ("margin_m1", "margin_m2")
+SPLIT_COLUMNS  = ("time", "pair_p", "pair_n")
 
 
 def load(folder, name, columns):
@@ -372,11 +376,39 @@ def p1db_gain(folder, dbm):
     return abs(held(folder, p1db_name(dbm), "vif")) / open_circuit_amplitude(dbm)
 
 
-def p1db_next(folder):
-    """Third input power: a step up where the first two are within 1 dB, else a step down."""
+def p1db_deficit(folder, dbm):
+    """Gain at dbm against the weakest input's, in dB (negative when compressed)."""
+    return 20 * np.log10(p1db_gain(folder, dbm) / p1db_gain(folder, P1DB_FIRST[0]))
+
+
+def p1db_powers(folder):
+    """Input powers of the compression search, in the order run, and the next one to run or None.
+
+    After the first two, a step down where the second has fallen 1 dB, and
+    otherwise steps up until the gain has fallen 1 dB or P1DB_LAST is run.
+    Each decision reads the runs before it, so a missing one fails.
+    """
+    def run(dbm):
+        return os.path.isfile(os.path.join(folder, p1db_name(dbm)))
+
     weak, strong = P1DB_FIRST
-    deficit = 20 * np.log10(p1db_gain(folder, strong) / p1db_gain(folder, weak))
-    return strong + P1DB_STEP if deficit > COMPRESSION_DB else strong - P1DB_STEP
+    powers = [weak, strong]
+    if p1db_deficit(folder, strong) <= COMPRESSION_DB:
+        lower = strong - P1DB_STEP
+        return (powers + [lower], None) if run(lower) else (powers, lower)
+    while powers[-1] < P1DB_LAST:
+        higher = powers[-1] + P1DB_STEP
+        if not run(higher):
+            return powers, higher
+        powers.append(higher)
+        if p1db_deficit(folder, higher) <= COMPRESSION_DB:
+            break
+    return powers, None
+
+
+def p1db_next(folder):
+    """The next input power that the search must run, or None once it is done."""
+    return p1db_powers(folder)[1]
 
 
 def tone_bench(folder):
@@ -399,6 +431,15 @@ def band_bench(folder):
     ]
 
 
+def band_pre_layout_bench(folder):
+    name = f"on_{PRE_LAYOUT_PHASE}.dat"
+    return [
+        ("on_mv",      1e3 * abs(held(folder, name, "vif"))),
+        ("on_load_mv", 1e3 * abs(held(folder, name, "vload"))),
+        ("start_mv",   1e3 * start(folder, [name])),
+    ]
+
+
 def zero_bench(folder):
     names = ("quiet.dat", "ripple_000.dat", "ripple_090.dat")
     quiet, ripple_000, ripple_090 = (held(folder, name, "vif") for name in names)
@@ -418,8 +459,9 @@ def frame_bench(folder):
 
 
 def p1db_bench(folder):
-    third = p1db_next(folder)
-    powers = list(P1DB_FIRST) + [third]
+    powers, following = p1db_powers(folder)
+    if following is not None:
+        raise MeasurementError(f"{folder}: the compression search has not run {p1db_name(following)}")
     point, bounded = compression_point([(dbm, p1db_gain(folder, dbm)) for dbm in powers])
     return [
         ("input_dbm",   point),
@@ -468,9 +510,32 @@ def lo_bench(folder):
     return [(f"on_mv_{frequency_label(lo)}", 1e3 * phase_outputs(folder, lo_prefix(lo), "vif")) for lo in sweep_los()]
 
 
+def start_split(record):
+    """Fold-node difference at the operating point, the record's first row."""
+    if record["time"][0] != 0:
+        raise MeasurementError(f"record starts at {record['time'][0]:.4g} s, not at the operating point")
+    return float(record["pair_p"][0] - record["pair_n"][0])
+
+
+def supply_lo_names():
+    return ["quiet.dat"] + [ripple_name(SUPPLY_LO_RIPPLE, phase) for phase in RIPPLE_PHASES]
+
+
+def supply_lo_bench(folder):
+    names = supply_lo_names()
+    quiet, ripple_000, ripple_090 = (held(folder, name, "vif") for name in names)
+    return [
+        ("offset_mv",     1e3 * quiet),
+        ("psr_lo_mv",     1e3 * supply_figure(ripple_000, ripple_090, quiet)),
+        ("pair_split_mv", 1e3 * measured(folder, "quiet.dat", start_split, SPLIT_COLUMNS)),
+        ("start_mv",      1e3 * start(folder, names)),
+    ]
+
+
 BENCHES = {
     "tone":     tone_bench,
     "band":     band_bench,
+    "band_pre_layout": band_pre_layout_bench,
     "zero":     zero_bench,
     "frame":    frame_bench,
     "p1db":     p1db_bench,
@@ -478,6 +543,7 @@ BENCHES = {
     "crossing": crossing_bench,
     "ripple":   ripple_bench,
     "lo":       lo_bench,
+    "supply_lo": supply_lo_bench,
 }
 
 

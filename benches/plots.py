@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from model import blocks
+from benches import common
 
 STYLES = {"typical": ("tab:blue", "-"), "slow_cold": ("tab:green", "--"), "fast_hot": ("tab:red", ":")}
 SIZE   = (6.0, 3.6)
@@ -94,7 +94,7 @@ def offset_plot(records, out):
 
 
 def gm_plot(records, out):
-    table = blocks.read_table()
+    table = common.read_table()
     gm = by_corner(read_record(records / "model_gm_code.csv", ["corner", "code", "gm_ms"]), "code", "gm_ms")
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, (codes, values) in gm.items():
@@ -119,15 +119,69 @@ def ripple_plot(records, out):
            "Output change (mV)")
 
 
+def supply_band_plot(records, out):
+    rows = read_record(records / "supply_band.csv", ["source", "corner", "sample", "ripple_hz", "psr_mv"])
+    model = [row for row in rows if row["source"] == "model"]
+    points = [row for row in rows if row["source"] == "transistors"]
+    lo = 2.4e9
+    figure, (whole, near) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]))
+
+    # Band of the typical samples, then each corner's nominal curve
+    samples = {}
+    for row in model:
+        if row["corner"] == "typical" and int(row["sample"]) > 0:
+            samples.setdefault(float(row["ripple_hz"]), []).append(float(row["psr_mv"]))
+    frequencies = sorted(samples)
+    nominal = {}
+    for row in model:
+        if int(row["sample"]) == 0:
+            nominal.setdefault(row["corner"], []).append((float(row["ripple_hz"]), float(row["psr_mv"])))
+
+    for axes, scale, low, high in ((whole, 1e6, 1e6, 2.6e9), (near, 1e6, lo - 5e6, lo + 5e6)):
+        shift = 0 if axes is whole else lo
+        if frequencies:
+            chosen = [frequency for frequency in frequencies if low <= frequency <= high]
+            axes.fill_between([(frequency - shift) / scale for frequency in chosen],
+                              [min(samples[frequency]) for frequency in chosen],
+                              [max(samples[frequency]) for frequency in chosen],
+                              color="tab:blue", alpha=0.25,
+                              label=f"model, typical, {len(samples[frequencies[0]])} samples")
+        for corner, curve in sorted(nominal.items()):
+            color, line = STYLES.get(corner, ("black", "-"))
+            chosen = sorted(point for point in curve if low <= point[0] <= high)
+            axes.plot([(frequency - shift) / scale for frequency, _ in chosen], [value for _, value in chosen],
+                      color=color, linestyle=line, label=f"model, {corner}")
+        for corner in sorted({row["corner"] for row in points}):
+            color, _ = STYLES.get(corner, ("black", "-"))
+            for sampled, fill, name in ((False, color, "nominal"), (True, "none", "samples")):
+                chosen = [row for row in points if row["corner"] == corner and (int(row["sample"]) > 0) == sampled]
+                if chosen:
+                    axes.plot([(float(row["ripple_hz"]) - shift) / scale for row in chosen],
+                              [float(row["psr_mv"]) for row in chosen], "o", color=color,
+                              markerfacecolor=fill, label=f"transistors, {corner}, {name}")
+        axes.axhline(0.3, color="gray", linewidth=0.8, label="0.3 mV goal")
+        axes.grid(True, alpha=0.3)
+        axes.set_ylabel("Output change (mV), 30 mV peak")
+    whole.set_xscale("log")
+    whole.set_yscale("log")
+    whole.set_xlabel("Supply ripple frequency (MHz)")
+    near.set_xlabel("Ripple offset from the 2.4 GHz LO (MHz)")
+    near.set_ylim(bottom=0)
+    near.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "supply_band.png", dpi=DPI)
+    plt.close(figure)
+
+
 def main(arguments):
     if len(arguments) != 2:
         print("usage: python3 -m benches.plots RECORDS_FOLDER OUT_FOLDER", file=sys.stderr)
         return 2
     records, out = Path(arguments[0]), Path(arguments[1])
     try:
-        for plot in (lo_plot, offset_plot, gm_plot, ripple_plot):
+        for plot in (lo_plot, offset_plot, gm_plot, ripple_plot, supply_band_plot):
             plot(records, out)
-    except (PlotError, blocks.BlockError, KeyError, ValueError) as problem:
+    except (PlotError, common.RunError, KeyError, ValueError) as problem:
         print(f"plots: {problem}", file=sys.stderr)
         return 1
     return 0

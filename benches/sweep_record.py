@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import re
 import shlex
@@ -11,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import measure
+from benches import common, measure
 
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = "benches/sweeps.toml"
@@ -22,9 +21,6 @@ SWEEPS = {
     "ripple": ("BHANU_RIPPLES", measure.ripple_frequencies, "ripple_hz", "psr_mv"),
     "lo":     ("BHANU_LOS",     measure.sweep_los,          "lo_hz",     "on_mv"),
 }
-
-FIGURE = re.compile(r"(\w+) = (\S+)")
-
 
 class RecordError(Exception):
     pass
@@ -47,23 +43,7 @@ def read_figures(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
-    figures = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.strip():
-            continue
-        found = FIGURE.fullmatch(line.strip())
-        if not found:
-            raise RecordError(f"{path}: line {number} is not a figure: {line.strip()[:80]}")
-        name, text = found.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise RecordError(f"{path}: line {number}: {text} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}: line {number}: {name} is not finite")
-        if name in figures:
-            raise RecordError(f"{path}: {name} is printed twice")
-        figures[name] = value
+    figures = common.read_figures(path.read_text(errors="replace"), path, strict=True, error=RecordError)
     if not figures:
         raise RecordError(f"{path} holds no figure")
     return figures

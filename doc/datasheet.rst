@@ -326,11 +326,11 @@ reset switches (drawn)                     279 um2        leaf layout
 five core leaves                           3,119 um2      sum of the leaves
 assembled core (drawn)                     6,200 um2      core layout, 53.1 x 116.8 um
 sequencer core                             9,435 um2      flow (3,059 um2 of cells)
-MIM of the whole IP                        274,928 um2    make mim-area
+MIM of the whole IP                        275,328 um2    make mim-area
 whole IP, estimate                         about 0.29 mm2 MIM, core and sequencer, no routing
 ========================================== ============== ==================================
 
-The MIM total is 1.573 times the kit's recommended total per chip of
+The MIM total is 1.575 times the kit's recommended total per chip of
 174,800 um2 (rule MIM.gR). The specification's four 50 pF loads per side
 take 270,000 um2 of it (48 devices of 75 x 75 um, rule MIM.g). The whole
 IP is not drawn, so its area is an estimate that leaves out the DAC, filter,

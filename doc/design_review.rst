@@ -11,7 +11,9 @@ Design review
 The plan was checked against the requirements before design work, by working
 concrete cases through it (R1 to R5). The first whole circuit was then re-run
 from a clean clone and probed with single runs of its own decks (R6 to R11),
-and the drawn core was checked against its extraction (R12 to R16).
+the drawn core was checked against its extraction (R12 to R16), and the
+built specification was checked against its records and against a supply
+tone near the LO (R17 to R29).
 The table below lists each fault with its failing case, its severity, the fix
 and the test or run that covers it.
 
@@ -82,6 +84,44 @@ R15  the fold's series switches sit in triode for records        switches kept a
      no ripple case ran; size comments off                       corner; comments mended
 R16  a supply tone near the LO mixes into the     datasheet      the datasheet's curve of output against      ``make ripple-sweep`` on the assembled core
      window's band                                               ripple frequency runs to the 2.4 GHz LO
+R17  the logic bench's reference model read the   logic check    the reference model takes its codes from the logic bench; planted fault
+     RTL's own table, so an entry edited by hand                 generator run on the committed gm record     table_entry_edited; tests of two symmetric
+     passed                                                                                                   edits
+R18  the reset test checked from the third reset  logic check    every output checked at every edge from the  reset test; test case logic_capen_reset_en
+     edge, so capen loaded under reset_en passed                 first, in every trial
+R19  the compression search stopped at -8 dBm, so records        the search steps on by 4 dB to 0 dBm until   p1db bench at every corner; tests of the
+     typical and fast_hot had no transistor                      the gain has fallen 1 dB                     search
+     figure
+R20  make mim-area failed on a clean clone;       records        the recipe names each leaf once;             ``make mim-area`` in pytest; the model's
+     dynamic_range and output_noise had no                       known-answer tests of both functions         tests
+     known-answer test
+R21  the placement check dropped dummies and      no check on    end dummies judged, mirrored about the row's ``layout/placement.py`` in pytest; planted
+     skipped the reset switches                   dummies        axis; the reset switches a group             fault quad_dummy_moved in the core's
+                                                                                                              configuration
+R22  mirrored couplings differed inside the       records        the coupling record lists each mirrored pair ``make coupling`` (fails over the 0.15 fF
+     leaves while the totals balanced; ports 0.15                and the VDD-following nets into xp against   bound)
+     um inside the edge                                          xn with a bound; ports end at the edge
+R23  figures without their view or run; benches   records        one wording per figure with run and view;    README and datasheet against the CI run's
+     and model imported each other                               shared helpers in benches/common.py,         spec table
+                                                                 imported by the model
+R24  a 30 mV supply tone 2 MHz under the LO moved supply, in     layout and circuit fix of R25; model supply  rows supply_band_model, supply_lo and their
+     the output up to 1.1 mV over 20 seeds        band           path; transistor case 2 MHz under the LO     mismatch and agreement rows; ``make
+                                                                                                              near-lo-seeds``
+R25  0.62 fF more from VDD-following nets into xp supply,        pair units turned and a second tail track,   coupling record; ``make supply-paths``;
+     than xn, most from the pair's tail strips    nominal        so both fold nodes see the same neighbours;  failure note on the supply tone near the LO
+                                                                 hold_n on a filtered rail
+R26  the kit's Magic deck extracts no n-well      supply model   pending row with a 'tool:' reason;           pending row nwell; tests of benches/well.py;
+     capacitance, about 25 fF on the tail                        benches/well.py adds the kit's n-well        the supply benches
+                                                                 junction for the supply cases
+R27  block runs that wire the leaves again draw   model check    supply block runs built from a copy of the   rows supply_lo_agreement and
+     other mismatch than the bench                               bench's own netlist; the pair split printed  supply_lo_agreement_mismatch; fast_hot_low
+                                                                 in both                                      record of ``make near-lo-seeds``
+R28  no DAC placement makes every code centred if layout plan    each unit split in two halves                the DAC placement check, written with the
+     each unit is one finger                                     point-symmetric about the centre, when the   DAC layout; neither is built yet
+                                                                 DAC is drawn
+R29  section 8's additions exceed the savings at  CI time        the pre_layout stand-in runs its largest     the README's CPU record of the CI run
+     a loaded run's CPU time                                     phase alone; the sel 3 case at 2.4 GHz stays
+                                                                 in make modes-ghz
 ==== ============================================ ============== ============================================ ============================================
 
 2 Runs
@@ -144,7 +184,7 @@ for a 0.3 mV step at 0 degrees and none at 90, and 0.5 mV for 0.3 and
 0.4 mV. The zero bench lists psr_mv in as_printed, and both supply rows are
 judged in the CI run.
 
-**R5.** ``make mim-area`` sums 274,928 um2 of MIM in the whole IP, 1.573 times
+**R5.** ``make mim-area`` sums 275,328 um2 of MIM in the whole IP, 1.575 times
 the kit's recommended 174,800 um2 (rule MIM.gR). The 48 load devices hold
 270,000 um2 of it.
 

@@ -4,7 +4,6 @@
 
 import argparse
 import json
-import math
 import os
 import re
 import shutil
@@ -12,6 +11,9 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import common  # noqa: E402
 
 ROOT     = Path(__file__).resolve().parent.parent
 FLOW     = ROOT / "flow"
@@ -53,13 +55,7 @@ class FlowError(Exception):
 # ------------------------------------------------------------------
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FlowError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise FlowError(f"{where}: '{text}' is not finite")
-    return value
+    return common.number(text, where, FlowError)
 
 
 def read_sections(path):

@@ -14,6 +14,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import common  # noqa: E402
+
 # The drawing snaps to a 5 nm grid and centres each row by halving its width,
 # so a mirrored unit can sit one grid step off. 0.01 um allows two steps and
 # is 1/50 of the smallest finger pitch (0.51 um at l = 0.13 um), so a unit
@@ -120,13 +123,7 @@ DERIVED = {
 # ----------------------------------------------------------------------------
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PlacementError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise PlacementError(f"{where}: '{text}' is not a number")
-    return value
+    return common.number(text, where, PlacementError)
 
 
 def split_device(line, where):

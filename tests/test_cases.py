@@ -35,13 +35,17 @@ def test_reset_state_lines_are_short():
     assert all(len(line) < 200 for line in cases.reset_state(code=31, sel=3).splitlines())
 
 
+WHOLE_TABLE = "".join(f"    5'd{index} : coefficient = 5'd{7 if index == 0 else 9} ;\n" for index in range(32))
+
+
 def test_first_code(tmp_path):
     table = tmp_path / "table.svh"
-    table.write_text("    5'd0 : coefficient = 5'd7 ;  // target\n    5'd1 : coefficient = 5'd9 ;\n")
+    table.write_text(WHOLE_TABLE.replace("5'd7 ;", "5'd7 ;  // target"))
     assert cases.first_code(table) == 7
 
 
-@pytest.mark.parametrize("text", ["", "    5'd1 : coefficient = 5'd9 ;\n"])
+@pytest.mark.parametrize("text", ["", "    5'd1 : coefficient = 5'd9 ;\n", WHOLE_TABLE.split("\n", 1)[1],
+                                  WHOLE_TABLE + "    5'd3 : coefficient = 5'd9 ;\n"])
 def test_first_code_without_entry_fails(tmp_path, text):
     table = tmp_path / "table.svh"
     table.write_text(text)
@@ -260,7 +264,7 @@ def test_ripple_frequency_follows_the_stimulus():
 def test_decks_without_a_ripple_frequency_leave_it_to_the_stimulus(monkeypatch):
     monkeypatch.delenv("BHANU_SELS", raising=False)
     for bench, (_, listed) in cases.BENCHES.items():
-        if bench in ("ripple", "lo"):
+        if bench in ("ripple", "lo", "supply_lo"):
             continue
         for name, changes in listed() if callable(listed) else listed:
             text = bench_deck(bench, name, changes)

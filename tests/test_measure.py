@@ -496,6 +496,22 @@ def test_band_bench_from_signoff_dir(tone_folder):
     assert values["on_load_mv"] == pytest.approx(50.0, rel=1e-4)
 
 
+def test_band_pre_layout_reads_its_one_phase(tone_folder):
+    result = run_measure("band_pre_layout", tone_folder)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["on_mv", "on_load_mv", "start_mv"]
+    assert values["on_mv"] == pytest.approx(30.0, rel=1e-4)
+    assert values["on_load_mv"] == pytest.approx(40.0, rel=1e-4)
+
+
+def test_band_pre_layout_without_its_phase_fails(tone_folder):
+    (tone_folder / "on_045.dat").unlink()
+    result = run_measure("band_pre_layout", tone_folder)
+    assert result.returncode != 0
+    assert "on_045.dat" in result.stderr
+
+
 def test_zero_bench(tmp_path):
     quiet = -0.7e-3
     for name, step in (("quiet.dat", 0.0), ("ripple_000.dat", 0.3e-3), ("ripple_090.dat", 0.4e-3)):
@@ -623,20 +639,40 @@ def write_p1db(folder, deficits, sign=1):
         write_record(folder / measure.p1db_name(power), signal_record(holds=((output, 0.0),)))
 
 
-@pytest.mark.parametrize("deficits, third, expected", [
-    ([(-20, 0), (-12, -0.5), (-8, -1.5)], -8, -10.0),
-    ([(-20, 0), (-12, -2.0), (-16, -0.5)], -16, -16 + 4 / 3),
+@pytest.mark.parametrize("deficits, expected", [
+    ([(-20, 0), (-12, -0.5), (-8, -1.5)], -10.0),
+    ([(-20, 0), (-12, -2.0), (-16, -0.5)], -16 + 4 / 3),
+    ([(-20, 0), (-12, -0.2), (-8, -0.6), (-4, -3.0)], -8 + 4 / 6),
+    ([(-20, 0), (-12, -0.1), (-8, -0.2), (-4, -0.5), (0, -2.5)], -4 + 4 / 4),
 ])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_p1db_bench(tmp_path, deficits, third, expected, sign):
+def test_p1db_bench(tmp_path, deficits, expected, sign):
     write_p1db(tmp_path, deficits[:2], sign)
-    assert measure.p1db_next(str(tmp_path)) == third
-    write_p1db(tmp_path, deficits[2:], sign)
+    for count, (power, _) in enumerate(deficits[2:], start=2):
+        assert measure.p1db_next(str(tmp_path)) == power
+        write_p1db(tmp_path, deficits[count:count + 1], sign)
+    assert measure.p1db_next(str(tmp_path)) is None
     result = run_measure("p1db", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["input_dbm"] == pytest.approx(expected, abs=2e-3)
     assert values["lower_bound"] == 0
+
+
+def test_p1db_search_stops_at_its_last_power_as_a_bound(tmp_path):
+    write_p1db(tmp_path, [(-20, 0), (-12, -0.1), (-8, -0.2), (-4, -0.3), (0, -0.5)])
+    assert measure.p1db_next(str(tmp_path)) is None
+    values = figures(run_measure("p1db", tmp_path).stdout)
+    assert values["input_dbm"] == pytest.approx(0.0)
+    assert values["lower_bound"] == 1
+
+
+def test_p1db_search_waits_for_a_missing_step(tmp_path):
+    write_p1db(tmp_path, [(-20, 0), (-12, -0.1), (-8, -0.2), (0, -3.0)])
+    assert measure.p1db_next(str(tmp_path)) == -4
+    result = run_measure("p1db", tmp_path)
+    assert result.returncode != 0
+    assert "p1db_m4.dat" in result.stderr
 
 
 def test_p1db_bench_without_third_point_exits_non_zero(tmp_path):
