@@ -101,7 +101,7 @@ signoff: all
 
 # The open items close the run: the pending list holds every figure not yet
 # met and every part not yet built, the project's own keys too.
-ci: test signoff
+ci: test coupling-check signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -348,7 +348,7 @@ datasheet: layout-plot
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-plot placement coupling
+.PHONY: layout layout-plot placement coupling coupling-check
 
 # Magic runs in the output folder, where it writes every cell it draws. The
 # folder is emptied first, because Magic would load and draw over old cells.
@@ -363,10 +363,16 @@ placement: layout
 	$(PYTHON) layout/placement.py build/layout
 
 # Wiring capacitance of the fold nodes, outputs and LO lines of the
-# assembled core, from signoff's extraction, into doc/records
+# assembled core, from signoff's extraction, into doc/records. Both fail
+# where the nets that follow VDD couple more than the bound into xp against
+# xn; CI runs the check.
 coupling: layout netlists
 	signoff extract signoff/core.toml core
 	$(PYTHON) layout/coupling.py build/extracted/core.spice $(RECORDS)/core_coupling.csv
+
+coupling-check: layout netlists
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/coupling.py build/extracted/core.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout doc/core_layout.png
