@@ -27,9 +27,11 @@ DRIVEN          = [f"on{unit}" for unit in range(blocks.DAC_LINES)] + ["en1", "e
 RIPPLE          = 30e-3
 LO              = tone.TONE_LO
 CLOCK           = tone.CLOCK
+# 50 steps a period agree with 100 within 1% on the figure at 2.398 GHz and
+# the worst; 25 read 1.8% high
 SETTLE_PERIODS  = 4
 AVERAGE_PERIODS = 3
-LO_STEPS        = 25
+LO_STEPS        = 50
 LEAK_SPLIT      = runs.LEAK_SPLIT
 MID_DROP        = runs.MID_DROP
 AC_START        = 1e5
