@@ -89,7 +89,11 @@ With both, the 20 seeds read 0.176 mV mean, 0.111 mV sigma and 0.448 mV
 at worst (the redrawn pair extracts its devices in another order, so seed k
 draws other values than before) (``make near-lo-seeds``, record
 ``doc/records/near_lo_seeds.csv``), 41% of the earlier worst. The 0.3 mV
-aimed for is not reached on three of the 20 seeds.
+aimed for is not reached on three of the 20 seeds. The model's supply path
+over the same 20 samples (``make supply-band``) puts the worst of its grid
+at the LO frequency itself, 0.711 mV at sample 16, which the window passes
+at 0.64 times 2 MHz away: 0.45 mV there, against the transistors' 0.448 mV
+for the same sample. The stretch row at 0.3 mV stays unmet and listed.
 
 4 What remains
 --------------
