@@ -98,8 +98,26 @@ for the same sample. The stretch row at 0.3 mV stays unmet and listed.
 4 What remains
 --------------
 
-After the fix the AC deck (20 seeds, ``make supply-paths``) puts most of
-the remaining spread in the pair: the tail follows VDD, so the pair's
+After the fix the AC deck, now with the drivers in place, gives the paths
+below over 20 seeds (``make supply-paths``, records
+``doc/records/supply_paths_*.csv``).
+
+Table 2: mixed quad current after the fix, uA per V of ripple.
+
+================================ ===================== =====================
+Mismatch in                      50 MHz: mean, worst   2.398 GHz: mean, worst
+================================ ===================== =====================
+no block                         0.08                  1.59
+every block                      1.98, 4.90            3.95, 9.25
+pair                             2.81, 8.32            4.35, 10.24
+sinks of the fold                0.38, 1.01            1.82, 4.41
+series switches of the fold      0.42, 0.98            1.76, 2.68
+quad                             0.08, 0.14            1.73, 2.74
+mirror, reset, DAC, bias, filter 0.08, 0.08            1.59, 1.60
+RF termination                   0.08, 0.08            1.59, 1.60
+================================ ===================== =====================
+
+Most of the remaining spread lies in the pair: the tail follows VDD, so the pair's
 source-drain voltage carries the ripple, and a mismatch of output conductance
 against transconductance at the specification's minimum length turns it into
 a differential current at every frequency (the pair alone gives 2.8 uA per V

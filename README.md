@@ -155,8 +155,11 @@ in the design review.
 | `make mim-area`    | MIM area of the whole IP against the kit's recommended total         |
 | `make layout`      | the five core leaves and the assembled core drawn by `layout/core.tcl` (also part of `make all`) |
 | `make layout-plot` | the assembled core as `doc/core_layout.png`                          |
-| `make placement`   | centroids and mirrored order of every matched group of the drawn leaves (also run by pytest) |
-| `make coupling`    | wiring capacitance of the assembled core's fold nodes, outputs and LO lines, into `doc/records` |
+| `make placement`   | centroids, mirrored order and end dummies of every matched group of the drawn leaves, the reset switches included (also run by pytest) |
+| `make coupling`    | wiring capacitance of the assembled core's fold nodes, outputs and LO lines, each mirrored pair and the nets that follow VDD into xp against xn with their bound, into `doc/records` (`make coupling-check`, which CI runs, checks the bound alone) |
+| `make near-lo-seeds` | the zero bench's cases with a 30 mV supply tone 2 MHz under the LO over the offset row's 20 seeds at typical, and once at fast_hot_low, into `doc/records` |
+| `make supply-paths` | the mixed quad current per volt of VDD ripple at 50 MHz and 2.398 GHz, with the mismatch of every block and of one block at a time, into `doc/records` |
+| `make supply-band` | the model's supply figure from 1 MHz to 2.6 GHz over 20 samples and the corners, with the transistor cases 2 MHz under the LO, into `doc/records` |
 | `make modes-ghz`   | sel 0 and sel 3 at a 2.4 GHz LO, typical                             |
 | `make crossings`   | the shortest benches at the four crossing corners                    |
 | `make spectra`     | the model's response against RF offset and output against LO frequency at every corner, into `doc/records` |
