@@ -134,10 +134,12 @@ BENCHES = {
     "ripple": (AT_TONE_LO, ripple_cases),
     "lo":     ({}, lo_cases),
     # The zero bench's cases with the ripple 2 MHz under the LO, all at the
-    # tone cases' step bound so that psr_lo_mv compares runs on the same
-    # steps. The model's supply check follows in the same folder.
-    "supply_lo": (AT_TONE_LO | {"kstep": "1"},
-                  [("quiet", {})] + [ripple_case(measure.SUPPLY_LO_RIPPLE, phase) for phase in measure.RIPPLE_PHASES]),
+    # zero bench's step bound so that psr_lo_mv compares runs on the same
+    # steps. Its convergence run (15 ps, reltol halved) moved the figure by
+    # 0.4%. The model's supply check follows in the same folder.
+    "supply_lo": (AT_TONE_LO | {"kstep": "1.5"},
+                  [("quiet", {})] + [(name, values | {"kstep": "1.5"}) for name, values in
+                                     (ripple_case(measure.SUPPLY_LO_RIPPLE, phase) for phase in measure.RIPPLE_PHASES)]),
 }
 
 # Device vectors written beside the signals, by column. They name the pair's

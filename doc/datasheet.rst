@@ -155,10 +155,41 @@ Dynamic range, 4 MHz (model)               67.73 dB   67.94 dB   66.80 dB
 Dynamic range, 1 MHz (model)               73.09 dB   73.30 dB   72.12 dB
 ========================================== ========== ========== ==========
 
-A supply ripple near the LO frequency mixes into the window's band. At
-typical (``make ripple-sweep``, assembled core) the figure is 1.1e-3 mV or
-less from 1 MHz to 2 GHz, 0.022 mV at 2.39 GHz and 0.232 mV at 2.4 GHz, the
-LO frequency itself, under a tenth of the specification's 3 mV.
+4.1 Supply tone across the ripple band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's supply rows use a 50 MHz tone, which the LO carries far
+out of the detection band. A tone within a few MHz of the LO is mixed into
+the band instead, so the project's rows below carry the specification's
+3 mV over the ripple band: the model from 1 MHz to 2.6 GHz (supply bench),
+and the transistors with the tone 2 MHz under the LO, where the model is
+also checked (supply_lo bench). Both add the pair's n-well junction, which
+the kit's extraction leaves out (pending list, item nwell). The figures come
+from the CI sign-off run.
+
+==================================== ==================================== ============ ===================== =============================
+Row (bench)                          Figure                               Limit        Corners               View
+==================================== ==================================== ============ ===================== =============================
+supply_band_model (supply)           0.132 mV (typical, at the LO)        at most 3 mV every                 model
+supply_band_model_mismatch (supply)  0.711 mV (sample 16, at the LO)      at most 3 mV typical, 20 samples   model
+supply_band_stretch (supply)         0.711 mV, 5 of 20 samples over       0.3 mV       typical, 20 samples   model, stretch, unmet
+supply_lo (supply_lo)                0.082 mV (typical)                   at most 3 mV every                 assembled core
+supply_lo_mismatch (supply_lo)       0.338 mV (sample 3)                  at most 3 mV typical, 3 samples    assembled core
+supply_lo_agreement (supply_lo)      +0.080 (slow_cold)                   -1 to +1     every                 model against assembled core
+supply_lo_agreement_mismatch         +0.238 (sample 2)                    -1 to +1     typical, 3 samples    model against assembled core
+==================================== ==================================== ============ ===================== =============================
+
+The agreement figure is the model less the transistors over the larger of
+25% of the transistors' figure and 0.05 mV. Over the offset row's 20 seeds
+at typical, ``make near-lo-seeds`` gives 0.176 mV mean, 0.111 mV sigma and
+0.448 mV at worst on transistors 2 MHz under the LO, and the model's figure
+there (``make supply-band``) stays within 0.38 of that bound on every seed.
+One case at fast_hot_low, the pair's thinnest margin, gave 0.085 mV. The
+goal of 0.3 mV at every frequency is missed on 5 of the 20 samples in the
+model, by the pair's output conductance (see the failure note on the supply
+tone near the LO). The transistor sweep of section 9 (typical, no n-well
+estimate) reads 1.2e-3 mV or less from 1 MHz to 2 GHz and 0.144 mV at the
+LO itself.
 
 5 Model
 -------
@@ -222,7 +253,36 @@ transistor points at typical (section 9). The model's rejection of a tone
 typical, slow_cold and fast_hot, against 22.2, 21.9 and 22.6 dB in the tone
 bench.
 
-5.3 Noise estimate and dynamic range
+5.3 Supply path
+~~~~~~~~~~~~~~~
+
+The model's held output for a ripple a cos(2 pi f t + phi) on VDD is the
+magnitude of one complex sum, because every term is linear in the same
+ripple phasor:
+
+  v(f) = a | a_sf / C sum_k [ s_lo(code_k) w_k(f - f_lo) + s_0(code_k) w_k(f) ] + h(f) r(f) |
+
+where s_lo(code) is the mean differential load current per volt of ripple
+at the LO frequency with the LO switching, s_0(code) the same for a static
+step of VDD, w_k the cycle weights of the held output of section 5.1, h(f)
+the differential IF voltage per volt of ripple in the hold state and r(f)
+the averaging of the one-cycle read-out. The block runs are built from a
+copy of the bench's own netlist with the sequencer's XSPICE devices
+replaced by static lines into the drivers, because the kit draws mismatch
+per device in the netlist's order; the fold-node split at the start, printed
+by the cases and by the model, shows that both draw the same sample. The
+window runs take 50 steps a LO period, within 1% of their halved run.
+
+================= ==================================================================
+Term              Block run
+================= ==================================================================
+s_lo(code)        4 settling and 3 averaged LO periods, ripple at the LO at phases 0
+                  and 90 degrees less no ripple, loads pinned, at three tail codes
+s_0(code)         the same with VDD stepped, no LO-frequency ripple
+h(f)              .ac of the hold state, tail and sinks off, loads held
+================= ==================================================================
+
+5.4 Noise estimate and dynamic range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -293,20 +353,35 @@ capacitance in all, the leaves' own wiring included). The tail
 carries common mode only, next to the mirror's drain capacitance, and the
 feed (45 fF) is a bias line.
 
+The tail follows VDD by design, so every coupling from it into one fold node
+must match the one into the other. In the pair each xp and xn strip has one
+tail strip and one strip of the other fold node beside it, the tail track
+lies nearest the row, and a second tail track under xn gives xn the
+neighbour that the first gives xp.
+
 The extraction of the assembled core (``make coupling``) gives the wiring
-capacitance of the matched nets below.
+capacitance of the matched nets below. The outputs balance by totals inside
+the quad and reset leaves, where out_p and out_n lie on different tracks.
 
 ================================== ============ =============================================
-Figure                             Value        Meaning in offset (zero bench, typical)
+Figure                             Value        Meaning
 ================================== ============ =============================================
-xp, xn to every other net          18.23 fF,    0.08 fF apart, under 0.1 uV (2 fF more on xp
-                                   18.15 fF     moved the output by 0.0017 mV)
-xp to xn                           0.90 fF      common to both sides
-out_p, out_n to every other net    42.34 fF,    0.05 fF apart on 50 pF loads, under 1 uV
-                                   42.39 fF
+xp, xn to every other net          18.72 fF,    0.39 fF apart; 2 fF more on xp moved the
+                                   19.11 fF     quiet output by 0.0017 mV
+xp to xn                           2.10 fF      common to both sides
+tail to xp, to xn                  4.66 fF,     the tail follows VDD; 0.03 fF apart
+                                   4.70 fF
+nets following VDD into xp, xn     13.29 fF,    0.09 fF apart, bound 0.15 fF: a 30 mV supply
+                                   13.20 fF     tone near the LO gives about 0.08 mV
+xp to out_p, xn to out_n           4.67 fF,     balanced by totals with the pair below
+                                   4.11 fF
+xp to out_n, xn to out_p           3.31 fF,
+                                   3.82 fF
+out_p, out_n to every other net    42.42 fF,    0.05 fF apart on 50 pF loads, under 1 uV
+                                   42.47 fF
 out_p to out_n                     14.38 fF     common to both sides
-lo_p to xp, to xn                  0.629 fF,    LO charge into xp less that into xn: 0.0069
-                                   0.622 fF     fF, 0.08 mV at 11.9 mV per fF (0.2 fF more
+lo_p to xp, to xn                  0.629 fF,    LO charge into xp less that into xn: 0.0077
+                                   0.622 fF     fF, 0.09 mV at 11.9 mV per fF (0.2 fF more
 lo_n to xp, to xn                  0.610 fF,    from lo_p to xp moved the output from 0.09 to
                                    0.610 fF     2.48 mV)
 ================================== ============ =============================================
@@ -319,12 +394,12 @@ the netlist.
 Part                                       Area           Source
 ========================================== ============== ==================================
 tail mirror (drawn)                        1,207 um2      leaf layout
-pair (drawn)                               223 um2        leaf layout
+pair (drawn)                               248 um2        leaf layout
 fold sinks (drawn)                         1,101 um2      leaf layout
 quad (drawn)                               309 um2        leaf layout
 reset switches (drawn)                     279 um2        leaf layout
-five core leaves                           3,119 um2      sum of the leaves
-assembled core (drawn)                     6,200 um2      core layout, 53.1 x 116.8 um
+five core leaves                           3,144 um2      sum of the leaves
+assembled core (drawn)                     6,197 um2      core layout, 52.8 x 117.2 um
 sequencer core                             9,435 um2      flow (3,059 um2 of cells)
 MIM of the whole IP                        275,328 um2    make mim-area
 whole IP, estimate                         about 0.29 mm2 MIM, core and sequencer, no routing
@@ -369,8 +444,8 @@ The flow's power is OpenSTA's estimate with its default switching activity.
 --------
 
 The curves are made by ``make datasheet`` from the records in
-``doc/records``, which ``make spectra``, ``make lo-sweep`` and ``make
-ripple-sweep`` write.
+``doc/records``, which ``make spectra``, ``make lo-sweep``, ``make
+ripple-sweep`` and ``make supply-band`` write.
 
 .. figure:: output_lo.png
 
@@ -393,8 +468,16 @@ ripple-sweep`` write.
 .. figure:: supply_ripple.png
 
    Output change for a 30 mV peak supply ripple against its frequency, up
-   to the 2.4 GHz LO, no RF input, transistors at typical
-   (``make ripple-sweep``, assembled core).
+   to the 2.4 GHz LO, no RF input, transistors at typical without the
+   n-well estimate (``make ripple-sweep``, assembled core).
+
+.. figure:: supply_band.png
+
+   Output change for a 30 mV peak supply ripple: the model over 20 samples
+   at typical and nominal at each corner from 1 MHz to 2.6 GHz (left) and
+   within 5 MHz of the LO (right), with the transistor cases 2 MHz under
+   the LO at each corner and on the first 3 samples (``make supply-band``,
+   assembled core with the n-well estimate).
 
 .. figure:: core_layout.png
 
@@ -417,7 +500,10 @@ The following were not measured.
 - The crossing corners (ss with bcs passives, ff at 1.08 V and the others)
   run outside CI, on the core's schematic (``make crossings``).
 - Noise in a transient: every noise figure is an estimate from .noise.
-- Supply rejection above 50 MHz and the output against LO frequency at
-  slow_cold and fast_hot on transistors: the sweeps ran at typical only.
-- Compression on transistors beyond -8 dBm: the p1db bench stops there.
+- The transistor sweeps of supply ripple and LO frequency ran at typical
+  only. Across the ripple band at the corners and samples only the model
+  ran, with transistor cases 2 MHz under the LO.
+- The pair's n-well junction is an estimate from the kit's diode model,
+  added to the supply benches and records only; every other bench runs
+  without it.
 - Mismatch was run at typical over 20 samples only.

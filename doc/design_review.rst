@@ -214,6 +214,15 @@ typical again with the conversion runs' step (a hundredth of the LO period)
 and reltol halved: the largest change of any figure was 0.022%. A run with
 10 LO periods in place of 20 moved the conversion by 0.3%.
 
+The supply_lo bench was run at typical by ``signoff sim`` and again with
+``BHANU_CONVERGENCE=1`` (step and reltol halved): at the zero bench's 30 ps
+bound its supply figure 2 MHz under the LO read 0.08142 against 0.08174 mV
+(0.40%), and at the tone cases' 20 ps bound 0.08166 against 0.08177 mV
+(0.14%), so the bench runs at 30 ps. The model's supply
+runs at 25 steps a LO period read 1.8% over their halved run, so they run at
+50, which came within 0.93% of 100 at 2.398 GHz (0.0847 against 0.0839 mV)
+and 0.94% on the worst of the grid (0.1324 against 0.1311 mV).
+
 **R7.** Every bench prints ``start_mv``, the larger distance of the two
 loads from VDD as the window opens. In the last CI run it was 2.1 to
 3.7 mV over every bench and corner, the largest in the zero bench at
@@ -368,7 +377,7 @@ fold-node imbalance well under 1 uV. Every row of the top configuration was
 met on the assembled core in the last CI run, the offset row included
 (R9).
 
-**R13.** function_pre_layout runs the band bench's four phases at 2.5 GHz
+**R13.** function_pre_layout runs the band bench's 45 degree case at 2.5 GHz
 on a copy of the netlist in which every extracted device has pre_layout=1
 (``benches/pre_layout.py``). It gave 35.5, 39.2 and 31.0 mV at typical,
 slow_cold and fast_hot, against 36.3, 40.2 and 31.8 mV at pre_layout=0, so
@@ -402,9 +411,76 @@ sinks' 41 to 46 uA, the case runner's step bound (20 ps from 1 GHz up, a
 fiftieth of the LO period down to 100 ps at 200 MHz and below), and the
 quad's 4 fingers of 8 um in the table above.
 
-**R16.** ``make ripple-sweep`` on the assembled core at typical gives
-1.1e-3 mV or less from 1 MHz to 2 GHz, 0.022 mV at 2.39 GHz and 0.232 mV at
-2.4 GHz, the LO frequency, where the datasheet's curve ends.
+**R16.** ``make ripple-sweep`` on the assembled core at typical, redrawn as
+in R25 and without the n-well estimate, gives 1.2e-3 mV or less from 1 MHz
+to 2 GHz, 0.016 mV at 2.39 GHz and 0.144 mV at 2.4 GHz, the LO frequency,
+where the datasheet's curve ends (0.232 mV there before the redraw).
+
+**R17.** The logic bench imports the generator's own functions and runs
+them on ``logic/gm_code_typical.csv`` for the reference model's codes, and
+prints which entries of the RTL's table differ. On copies, one entry edited
+(the planted fault table_entry_edited, entry 5 from 8 to 9) gave 85
+failures, entries 5 and 26 edited gave 136 and entries 0 and 31 gave 983,
+where the old bench passed the two symmetric edits with 0.
+
+**R18.** The reset test checks every output bit at every clock edge from the
+first, in every trial. On the copy with capen loaded under
+``!rst_n && reset_en`` it counts 3 unknown output bits at the first edge
+of trial 0, where the old test counted none.
+
+**R19.** After the first two points the compression search steps up by 4 dB
+while the gain is within 1 dB of the weakest input's, up to 0 dBm, or down
+once where it has already fallen (``benches/measure.py``, with tests of
+every branch). Every corner now has a transistor figure, compared with the
+model in the datasheet's section 5.3.
+
+**R20.** ``make mim-area`` names each leaf once and runs in pytest, where its
+total is compared with the datasheet's. ``tests/test_model.py`` holds
+known-answer tests of ``dynamic_range()`` and ``output_noise()``: a floor of
+-80 dBm for 50 uV, each noise term against its formula, and the largest
+phase taken in both orders. Broken copies of ``mixer.py`` (doubled noise
+floor, swapped sign, a factor of 2 dropped in the window or reset noise)
+each failed 1 to 7 of them.
+
+**R21.** The placement check now requires one dummy at each end of each
+matched row, mirrored about the row's axis within 0.01 um, and checks the
+reset switches (MP and MN mirrored about MX). All eight groups pass at
+0.000 um. The planted fault quad_dummy_moved moves the quad's right-end
+dummy to the left end; it keeps LVS (Netgen matched the patched quad) and
+fails the check for quad_xp and quad_xn.
+
+**R22.** ``layout/coupling.py`` lists each mirrored coupling beside its
+mirror (fold node to tail, to each output, to each RF input, to hold_n, to
+feed and to VSS, output to VSS and to VDD) and sums the couplings from the
+nets that follow VDD into xp against xn, failing above 0.15 fF. On the
+redrawn core the tail couples 4.66 fF into xp and 4.70 fF into xn, and the
+sum is 0.09 fF more into xp (13.29 against 13.20 fF). Inside the quad and
+reset leaves the output tracks still differ (xp to out_p 4.67 against xn to
+out_n 4.11 fF, and the reverse pair 3.31 against 3.82 fF), so the outputs
+balance by totals, as the datasheet says. Every port of the core ends at
+its edge.
+
+**R23.** README and datasheet give each figure once with its bench and view
+in the sign-off's words. ``benches/common.py`` holds the shared helpers
+(environment, coefficient table, figure and number parsing, one ngspice
+run); the model imports them and the benches import nothing of the model.
+
+**R24 to R27.** The failure note on the supply tone near the LO gives the
+mechanism, the path tables before and after the fix and the fix. ``make
+near-lo-seeds`` gives 0.176 mV mean, 0.111 mV sigma and 0.448 mV worst over
+the 20 seeds at typical, and 0.085 mV at fast_hot_low (nominal). The model's
+supply path runs its block runs on a copy of the bench's own netlist; the
+fold-node split at the start, printed by both, agreed within 0.1 uV at
+samples 1 and 2 (1.4736 and 0.3801 mV). The n-well stand-in adds the kit's
+ddnwpsub junction of the drawn 13.38 x 16.67 um well to the tail.
+
+**R28.** The DAC is not drawn yet, so its placement rule and check wait for
+its layout.
+
+**R29.** The band_pre_layout bench runs only the 45 degree case, where the
+band bench finds its largest output at 2.5 GHz; one phase never reads more
+than the largest of four, so the row loses nothing. The CPU time of the CI
+run is in the README.
 
 3 Loops and start-up
 --------------------

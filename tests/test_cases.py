@@ -197,9 +197,10 @@ def test_deck_keeps_the_truncation_tolerance(convergence, step, reltol):
     assert f".param tmax = {{{step}*kstep*max(20p" in text
 
 
-def test_only_the_zero_bench_widens_its_step_bound():
+def test_only_the_zero_bench_and_its_near_lo_cases_widen_their_step_bound():
     bounds = {bench: (cases.DEFAULTS | overrides)["kstep"] for bench, (overrides, _) in cases.BENCHES.items()}
     assert bounds.pop("zero") == "1.5"
+    assert bounds.pop("supply_lo") == "1.5"
     assert set(bounds.values()) == {"1"}
 
 

@@ -85,7 +85,7 @@ def test_cases_are_the_zero_bench_at_the_ripple_under_the_lo():
     assert overrides["flo"] == "2.4e+09"
     for name, changes in listed:
         values = cases.DEFAULTS | overrides | changes
-        assert values["kstep"] == "1"
+        assert values["kstep"] == "1.5"
         assert values["arf"] == "0"
         if name != "quiet":
             assert float(values["fripple"]) == 2.398e9
