@@ -111,8 +111,9 @@ BENCHES = {
     # The band bench at 2.5 GHz on a copy of the netlist with the extracted
     # devices at pre_layout=1, which puts back the overlap capacitance that
     # Magic's extraction leaves out. Only the phase at which the band bench
-    # finds its largest output is run, and one phase never reads more than
-    # the largest of four, so the row loses nothing by it.
+    # finds its largest output at 2.5 GHz is run (90 degrees at every
+    # corner), and one phase never reads more than the largest of four, so
+    # the row can only read low by it.
     "band_pre_layout": ({"flo": "2.5e9"}, [case for case in phase_cases("on", 0)
                                            if case[0] == f"on_{measure.PRE_LAYOUT_PHASE}"]),
     "tone":  (AT_TONE_LO, phase_cases("on", 0) + phase_cases("off", OFF_OFFSET)),

@@ -501,15 +501,15 @@ def test_band_pre_layout_reads_its_one_phase(tone_folder):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["on_mv", "on_load_mv", "start_mv"]
-    assert values["on_mv"] == pytest.approx(30.0, rel=1e-4)
-    assert values["on_load_mv"] == pytest.approx(40.0, rel=1e-4)
+    assert values["on_mv"] == pytest.approx(10.0, rel=1e-4)
+    assert values["on_load_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_band_pre_layout_without_its_phase_fails(tone_folder):
-    (tone_folder / "on_045.dat").unlink()
+    (tone_folder / "on_090.dat").unlink()
     result = run_measure("band_pre_layout", tone_folder)
     assert result.returncode != 0
-    assert "on_045.dat" in result.stderr
+    assert "on_090.dat" in result.stderr
 
 
 def test_zero_bench(tmp_path):

@@ -118,7 +118,7 @@ def test_subcircuit_without_end_fails(tmp_path):
 def test_bench_is_the_band_bench_at_2500_mhz_in_one_phase():
     overrides, listed = cases.BENCHES["band_pre_layout"]
     assert float(overrides["flo"]) == 2.5e9
-    assert listed == [case for case in cases.BENCHES["band"][1] if case[0] == "on_045"]
+    assert listed == [case for case in cases.BENCHES["band"][1] if case[0] == "on_090"]
     name, changes = listed[0]
     text = cases.case_deck(name, cases.DEFAULTS | overrides | changes, "header.spice", "cells.spice", 2, False)
     assert ".param flo = 2.5e9\n" in text
