@@ -105,54 +105,56 @@ words.
 ===================================== ==================================== =============== ============ ================== =====================
 Row                                   Figure                               Limit           Corners      View               Result
 ===================================== ==================================== =============== ============ ================== =====================
-function_typical (band)               36.26 mV at 2.5 GHz                  at least 25 mV  typical      assembled core     met on the schematic
-function (band, 0.05 and 2.5 GHz)     31.82 mV (fast_hot, 2.5 GHz)         at least 25 mV  every        assembled core     met on the schematic
-gain (tone)                           32.69 mV (fast_hot)                  at least 25 mV  every        assembled core     met on the schematic
-rejection (tone, 10 MHz off)          21.95 dB (slow_cold)                 at least 19 dB  every        assembled core     met on the schematic
-supply_rejection (zero)               7.2e-4 mV (slow_cold)                at most 3 mV    every        assembled core     met on the schematic
-supply_rejection_mismatch (zero)      0.142 mV (worst of 20 samples)       at most 3 mV    typical      assembled core     met on the schematic
-offset (zero, 3 sigma)                -7.4 to +9.7 mV                      within 12 mV    typical      assembled core     met on the schematic
-dynamic_range (model)                 66.80 dB (fast_hot)                  at least 44 dB  every        model              met on the schematic
+function_typical (band)               36.01 mV at 2.5 GHz                  at least 25 mV  typical      assembled core     met on the schematic
+function (band, 0.05 and 2.5 GHz)     31.60 mV (fast_hot, 2.5 GHz)         at least 25 mV  every        assembled core     met on the schematic
+gain (tone)                           32.27 mV (fast_hot)                  at least 25 mV  every        assembled core     met on the schematic
+rejection (tone, 10 MHz off)          21.92 dB (slow_cold)                 at least 19 dB  every        assembled core     met on the schematic
+supply_rejection (zero)               7.2e-4 mV (fast_hot)                 at most 3 mV    every        assembled core     met on the schematic
+supply_rejection_mismatch (zero)      0.147 mV (sample 20)                 at most 3 mV    typical      assembled core     met on the schematic
+offset (zero)                         8.54 mV (mean plus 3 sigma)          within 12 mV    typical      assembled core     met on the schematic
+dynamic_range (model)                 66.70 dB (fast_hot)                  at least 44 dB  every        model              met on the schematic
 power (frame)                         0.448 mW                             at most 1.5 mW  typical      assembled core     met on the schematic
 model_agreement (tone)                -1.14% (fast_hot)                    within 10%      every        model              met on the schematic
-dynamic_range_1mhz (model, stretch)   72.12 dB (fast_hot)                  at least 50 dB  every        model              met on the schematic
-compression (p1db, stretch)           -9.54 dBm (slow_cold)                at least -12    every        assembled core     met on the schematic
+dynamic_range_1mhz (model, stretch)   72.02 dB (fast_hot)                  at least 50 dB  every        model              met on the schematic
+compression (p1db, stretch)           -9.52 dBm (slow_cold)                at least -12    every        assembled core     met on the schematic
 logic_bench                           0 failures                           0               one          RTL                met
 logic_reset                           0 unknown output bits                0               one          RTL                met
 logic_setup_slack                     1.329 ns (slow Liberty corner)       at least 0      slow, fast   flow               met
 logic_hold_slack                      0.182 ns (fast Liberty corner)       at least 0      slow, fast   flow               met
 logic_route                           0 violations                         0               one          flow               met
-modes_output (own row)                46.92 mV (fast_hot, 50 MHz)          at least 25 mV  every        assembled core     met on the schematic
+modes_output (own row)                46.94 mV (fast_hot, 50 MHz)          at least 25 mV  every        assembled core     met on the schematic
 modes_agreement (own row)             +0.56% (typical, 50 MHz)             within 10%      every        assembled core     met on the schematic
-function_pre_layout (own row)         30.98 mV (fast_hot, 2.5 GHz)         at least 25 mV  every        core, pre_layout=1 met on the schematic
+function_pre_layout (own row)         30.75 mV (fast_hot, 2.5 GHz)         at least 25 mV  every        core, pre_layout=1 met on the schematic
 ===================================== ==================================== =============== ============ ================== =====================
 
-Every figure comes from the CI sign-off run. function_pre_layout is the
-project's stand-in for a limit of the sign-off's extraction, which gives
-every extracted device pre_layout=0 and so drops the gate-to-contact
-capacitance that Magic does not extract either: it repeats the band bench
-at 2.5 GHz with the assembled core's devices at pre_layout=1, and the
-pending list carries the item. The planted faults of the same CI run were each
-caught: the reset switches' gate drawn onto the hold line
-(function_typical), the quad's gate tracks both drawn onto lo_p
-(dynamic_range), a 31-cycle window in the sequencer (logic_bench), a pair
-dummy on the input in the drawn pair (LVS) and two quad units swapped
-(placement check). The compression search of the p1db bench stops at -8 dBm, and
-at typical and fast_hot the gain had not fallen 1 dB there. The same run gave
-these figures at each corner.
+Every figure comes from the CI sign-off run; the supply band's own rows are
+in section 4.1. The offset's 3 sigma limits about the mean are -8.28 and
++8.54 mV over the 20 samples. function_pre_layout is the project's stand-in
+for a limit of the sign-off's extraction, which gives every extracted device
+pre_layout=0 and so drops the gate-to-contact capacitance that Magic does
+not extract either: it repeats the band bench's 90 degree case, where that
+bench's output is largest at 2.5 GHz, with the assembled core's devices at
+pre_layout=1, and the pending list carries the item. The planted faults of
+the same CI run were each caught: the reset switches' gate drawn onto the
+hold line (function_pre_layout), the quad's gate tracks both drawn onto lo_p
+(dynamic_range), a 31-cycle window in the sequencer and one coefficient
+edited by hand (logic_bench), a pair dummy on the input in the drawn pair
+(LVS), and two quad units swapped or a quad dummy moved (placement check).
+The same run gave these figures at each corner.
 
 ========================================== ========== ========== ==========
 Figure (bench, view)                       typical    slow_cold  fast_hot
 ========================================== ========== ========== ==========
 Output, 50 MHz LO (band, assembled core)   65.0 mV    66.0 mV    64.2 mV
-Output, 2.5 GHz LO (band, assembled core)  36.3 mV    40.2 mV    31.8 mV
-Same at pre_layout=1 (band_pre_layout)     35.5 mV    39.2 mV    31.0 mV
-Output, 2.4 GHz LO (tone, assembled core)  36.9 mV    40.5 mV    32.7 mV
-Output 10 MHz off (tone, assembled core)   2.86 mV    3.24 mV    2.42 mV
+Output, 2.5 GHz LO (band, assembled core)  36.0 mV    39.9 mV    31.6 mV
+Same at pre_layout=1 (band_pre_layout)     35.2 mV    38.8 mV    30.7 mV
+Output, 2.4 GHz LO (tone, assembled core)  36.4 mV    40.3 mV    32.3 mV
+Output 10 MHz off (tone, assembled core)   2.83 mV    3.23 mV    2.40 mV
 Rejection (tone, assembled core)           22.2 dB    21.9 dB    22.6 dB
-Supply figure, 50 MHz ripple (zero)        6.7e-4 mV  7.2e-4 mV  6.7e-4 mV
-Dynamic range, 4 MHz (model)               67.73 dB   67.94 dB   66.80 dB
-Dynamic range, 1 MHz (model)               73.09 dB   73.30 dB   72.12 dB
+Compression input (p1db, assembled core)   -7.7 dBm   -9.5 dBm   -6.5 dBm
+Supply figure, 50 MHz (zero, assembled)    6.3e-4 mV  6.0e-4 mV  7.2e-4 mV
+Dynamic range, 4 MHz (model)               67.63 dB   67.90 dB   66.70 dB
+Dynamic range, 1 MHz (model)               72.99 dB   73.26 dB   72.02 dB
 ========================================== ========== ========== ==========
 
 4.1 Supply tone across the ripple band
@@ -238,11 +240,11 @@ The figures of the CI run are below (largest output over the four RF
 phases, 2.4 GHz LO).
 
 =========== ================== ============= ==========
-Corner      Transistors (tone) Model         Error
+Corner      Tone, assembled    Model         Error
 =========== ================== ============= ==========
-typical     36.93 mV           36.65 mV      -0.75%
-slow_cold   40.54 mV           40.23 mV      -0.76%
-fast_hot    32.69 mV           32.32 mV      -1.14%
+typical     36.43 mV           36.16 mV      -0.74%
+slow_cold   40.25 mV           39.97 mV      -0.71%
+fast_hot    32.27 mV           31.90 mV      -1.14%
 =========== ================== ============= ==========
 
 ``make convergence CONVERGENCE_BENCHES=model`` ran the model bench at
@@ -305,22 +307,25 @@ The estimates of the CI run's model bench are below (rms at the IF port).
 ================================ ========== ========== ==========
 Figure (model, estimate)         typical    slow_cold  fast_hot
 ================================ ========== ========== ==========
-Window noise, 4 MHz              34.1 uV    29.4 uV    38.9 uV
+Window noise, 4 MHz              34.0 uV    29.2 uV    38.8 uV
 Buffer noise, 4 MHz              40.1 uV    35.3 uV    45.9 uV
 Reset kT/C, 4 MHz                10.9 uV    9.6 uV     12.6 uV
-Total noise, 4 MHz               53.8 uV    46.9 uV    61.5 uV
-Noise floor (input), 4 MHz       -76.7 dBm  -78.7 dBm  -74.4 dBm
+Total noise, 4 MHz               53.7 uV    46.8 uV    61.4 uV
+Noise floor (input), 4 MHz       -76.6 dBm  -78.6 dBm  -74.3 dBm
 1 dB compression input           -8.9 dBm   -10.7 dBm  -7.6 dBm
-Dynamic range, 4 MHz             67.7 dB    67.9 dB    66.8 dB
-Total noise, 1 MHz               29.6 uV    25.9 uV    34.0 uV
-Noise floor (input), 1 MHz       -82.0 dBm  -84.0 dBm  -79.7 dBm
-Dynamic range, 1 MHz             73.1 dB    73.3 dB    72.1 dB
+Dynamic range, 4 MHz             67.6 dB    67.9 dB    66.7 dB
+Total noise, 1 MHz               29.6 uV    25.8 uV    33.9 uV
+Noise floor (input), 1 MHz       -81.9 dBm  -84.0 dBm  -79.6 dBm
+Dynamic range, 1 MHz             73.0 dB    73.3 dB    72.0 dB
 ================================ ========== ========== ==========
 
-The input powers are the available power of the 50 ohm source. The model's
-compression input at slow_cold (-10.7 dBm) lies 1.1 dB under the p1db
-bench's -9.54 dBm on transistors, and at the other corners both are above
--8 dBm, so the model's law is the more cautious one. At 1 MHz the window is
+The input powers are the available power of the 50 ohm source. The p1db
+bench now searches on until the gain has fallen 1 dB at every corner, so the
+model's compression input compares with the transistors' corner by corner:
+-8.9 against -7.7 dBm at typical, -10.7 against -9.5 dBm at slow_cold and
+-7.6 against -6.5 dBm at fast_hot. The model's law is the more cautious by
+1.1 to 1.2 dB at every corner, so the dynamic range rests on the lower end.
+At 1 MHz the window is
 four times longer on four times the load, which halves the window's noise
 and the reset noise, and the buffer noise falls because the read-out cycle
 is four times longer.
@@ -329,7 +334,8 @@ is four times longer.
 -------
 
 The supply power over one whole 80-cycle frame at a 50% reset duty (frame
-bench, typical, 2.4 GHz LO, -20 dBm tone at 45 degrees, CI run) is
+bench on the assembled core, typical, 2.4 GHz LO, -20 dBm tone at 45
+degrees, CI run) is
 0.448 mW, against the specification's 1.5 mW. It holds the DAC, the tail
 and sink feed, the fold sinks, the buffer, the bias and the 36 driver
 inverters on VDD. The sequencer's own power is listed apart in section 8.

@@ -228,8 +228,8 @@ loads from VDD as the window opens. In the last CI run it was 2.1 to
 3.7 mV over every bench and corner, the largest in the zero bench at
 slow_cold. A run with one reset cycle at the start instead of two gave
 5.8 mV there, so the cases keep two. The frame bench, which starts with a
-whole 40-cycle reset and holds for 8 cycles, held -37.73 mV at typical for
-the 45 degree tone case, against -37.82 mV for the same case in the tone
+whole 40-cycle reset and holds for 8 cycles, held -36.35 mV at typical for
+the 45 degree tone case, against -36.43 mV for the same case in the tone
 bench's short start and 2-cycle hold (0.2% apart).
 
 **R8.** The gain budget per corner is below. Pair gm, eta and the follower
@@ -344,7 +344,8 @@ configuration simulates its flattened extraction in every bench. The tone
 and model benches also list the tail mirror, pair, fold and quad, because
 the model's gm and transfer runs wire those leaves with ammeters in the
 pair's drains. The core's own configuration (``signoff/core.toml``) passed
-DRC (the kit's KLayout deck) and LVS, with an area of 6,200 um2, and its
+DRC (the kit's KLayout deck) and LVS, with an area of 6,197 um2 as redrawn
+in R25, and its
 bench gave the figures below at 2.5 GHz and the peak code (DAC full scale
 into the mirror, lo_p high, outputs pinned 0.1 V under VDD). A copy of the
 pair, drawn from its own layout, follows the core's tail and fold nodes
@@ -356,32 +357,34 @@ and R8, over the pair's gm at 10 MHz.
 Corner      Core gm,    Pair gm,   share,     eta,       eta, five     eta,
             2.5 GHz     10 MHz     2.5 GHz    2.5 GHz    leaves (R2)   pre_layout=1
 =========== =========== ========== ========== ========== ============= =============
-typical     0.612 mS    0.974 mS   0.676      0.629      0.641         0.591
-slow_cold   0.675 mS    1.039 mS   0.705      0.650      0.661         0.610
-fast_hot    0.518 mS    0.907 mS   0.610      0.572      0.585         0.536
+typical     0.606 mS    0.974 mS   0.676      0.622      0.641         0.585
+slow_cold   0.668 mS    1.039 mS   0.704      0.642      0.661         0.603
+fast_hot    0.513 mS    0.907 mS   0.610      0.566      0.585         0.531
 =========== =========== ========== ========== ========== ============= =============
 
 The row core_gm holds the core's RF current at 2.5 GHz at 0.45 mS or more:
-the whole circuit gives about 58 mV of output per mS of it, so 25 mV takes
-0.43 mS. The routing took eta down by 0.011 to 0.013 against the leaves
-joined by ideal wires. ``make coupling`` reads the extraction's wiring
-capacitance: xp 18.23 fF and xn 18.15 fF to every other net, out_p
-42.34 fF and out_n 42.39 fF, 0.90 fF from xp to xn and 14.38 fF from out_p
-to out_n. lo_p reaches xp with 0.629 fF and xn with 0.622 fF, lo_n each
-with 0.610 fF, so the LO charge into xp exceeds that into xn by 0.0069 fF.
+the band_pre_layout bench at fast_hot gives about 58 mV of output per mS of
+it, so 25 mV takes 0.43 mS. The routing took eta down by 0.011 to 0.013
+against the leaves joined by ideal wires, and the pair redrawn for R25 took
+it down by another 0.006 to 0.008 (its fold nodes now face each other across
+the unit gap: 2.10 fF from xp to xn against 0.90 fF). ``make coupling``
+reads the extraction's wiring capacitance, listed in section 7 of the
+datasheet: lo_p reaches xp with 0.629 fF and xn with 0.622 fF, lo_n each
+with 0.610 fF, so the LO charge into xp exceeds that into xn by 0.0077 fF.
 The zero bench's quiet case at typical, run by hand on copies of the
-extracted netlist, gave 0.089 mV as drawn, 2.475 mV with 0.2 fF more from
-lo_p to xp (11.9 mV per fF, as R12 found) and 0.087 mV with 2 fF more from
-xp to VSS, so the drawn LO imbalance is worth about 0.08 mV and the
-fold-node imbalance well under 1 uV. Every row of the top configuration was
-met on the assembled core in the last CI run, the offset row included
-(R9).
+extracted netlist before the redraw, gave 0.089 mV as drawn, 2.475 mV with
+0.2 fF more from lo_p to xp (11.9 mV per fF, as R12 found) and 0.087 mV
+with 2 fF more from xp to VSS, so the drawn LO imbalance is worth about
+0.09 mV and the fold-node imbalance well under 1 uV. Every row of the top
+configuration was met on the assembled core in the last CI run, the offset
+row included (R9).
 
-**R13.** function_pre_layout runs the band bench's 45 degree case at 2.5 GHz
+**R13.** function_pre_layout runs the band bench's 90 degree case at 2.5 GHz
 on a copy of the netlist in which every extracted device has pre_layout=1
-(``benches/pre_layout.py``). It gave 35.5, 39.2 and 31.0 mV at typical,
-slow_cold and fast_hot, against 36.3, 40.2 and 31.8 mV at pre_layout=0, so
-the missing overlap capacitance costs about 2.6% of output. eta with both
+(``benches/pre_layout.py``). It gave 35.2, 38.8 and 30.7 mV at typical,
+slow_cold and fast_hot, against 36.0, 39.9 and 31.6 mV for the band bench's
+largest phase at pre_layout=0, so the missing overlap capacitance costs
+about 3% of output. eta with both
 settings is in the table of R12. The pending list holds the sign-off's
 setting as an item whose reason starts with 'tool:'.
 
@@ -477,10 +480,19 @@ ddnwpsub junction of the drawn 13.38 x 16.67 um well to the tail.
 **R28.** The DAC is not drawn yet, so its placement rule and check wait for
 its layout.
 
-**R29.** The band_pre_layout bench runs only the 45 degree case, where the
-band bench finds its largest output at 2.5 GHz; one phase never reads more
-than the largest of four, so the row loses nothing. The CPU time of the CI
-run is in the README.
+**R29.** The band_pre_layout bench runs only the 90 degree case, where the
+band bench finds its largest output at 2.5 GHz at every corner; one phase
+never reads more than the largest of four, so the row can only read low.
+A first choice of 45 degrees, where the largest fell before the pair was
+redrawn, read 28.3 mV at fast_hot in a CI run, because the redrawn pair
+moved the conversion's phase from about 45 to about 68 degrees at 2.5 GHz;
+the band bench's four phases there read 12.6, 31.3, 31.6 and 13.3 mV. The
+same run stopped on two planted layout faults whose patches no longer
+applied after the core's edge lines were redrawn, so ``tests/test_faults.py``
+now checks that every planted patch applies. The near-LO cases run at the
+zero bench's 30 ps bound (R6), and reset_on_hold is aimed at
+function_pre_layout, one case a corner. The CPU time of the CI run is in the
+README.
 
 3 Loops and start-up
 --------------------

@@ -39,35 +39,54 @@ OpenROAD flow. A row marked pending stands in `signoff/pending` with its
 reason. The datasheet (`doc/datasheet.rst`) holds the same results with the
 model's noise estimate, power, area and curves.
 
-| Row                       | Figure                                   | Limit             | Corner                   | View               | Bench           | Result                         |
-|---------------------------|------------------------------------------|-------------------|--------------------------|--------------------|-----------------|--------------------------------|
-| function_typical          | 36.26 mV (2.5 GHz LO)                    | >= 25 mV          | typical                  | assembled core     | band            | met on the schematic           |
-| function                  | 31.82 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner             | assembled core     | band            | met on the schematic           |
-| gain                      | 32.69 mV (fast_hot)                      | >= 25 mV          | every corner             | assembled core     | tone            | met on the schematic           |
-| rejection                 | 21.95 dB (slow_cold)                     | >= 19 dB          | every corner             | assembled core     | tone            | met on the schematic           |
-| supply_rejection          | 7.2e-4 mV (slow_cold)                    | <= 3 mV           | every corner             | assembled core     | zero            | met on the schematic           |
-| supply_rejection_mismatch | 0.142 mV (worst of 20 samples)           | <= 3 mV           | typical, 20 samples      | assembled core     | zero            | met on the schematic           |
-| offset                    | 9.75 mV (mean plus 3 sigma)              | within 12 mV      | typical, 20 samples      | assembled core     | zero            | met on the schematic           |
-| power                     | 0.448 mW                                 | <= 1.5 mW         | typical                  | assembled core     | frame           | met on the schematic           |
-| dynamic_range             | 66.80 dB (fast_hot)                      | >= 44 dB          | every corner             | model              | model           | met on the schematic           |
-| model_agreement           | -1.14% (fast_hot)                        | within 10%        | every corner             | model              | tone            | met on the schematic           |
-| dynamic_range_1mhz        | 72.12 dB (fast_hot)                      | >= 50 dB          | every corner             | model              | model           | met on the schematic (stretch) |
-| compression               | -9.54 dBm (slow_cold)                    | >= -12 dBm        | every corner             | assembled core     | p1db            | met on the schematic (stretch) |
-| logic_bench               | 0 failures                               | 0                 | one run                  | RTL                | logic           | met                            |
-| logic_reset               | 0 unknown output bits                    | 0                 | one run                  | RTL                | logic           | met                            |
-| logic_setup_slack         | 1.329 ns (slow Liberty corner)           | >= 0 ns           | slow and fast, 5% derate | flow               | flow            | met                            |
-| logic_hold_slack          | 0.182 ns (fast Liberty corner)           | >= 0 ns           | slow and fast, 5% derate | flow               | flow            | met                            |
-| logic_route               | 0 violations                             | 0                 | one run                  | flow               | flow            | met                            |
-| modes_output (own)        | 46.92 mV (fast_hot, 50 MHz LO)           | >= 25 mV          | every corner             | assembled core     | modes           | met on the schematic           |
-| modes_agreement (own)     | +0.56% (typical, 50 MHz LO)              | within 10%        | every corner             | assembled core     | modes           | met on the schematic           |
-| function_pre_layout (own) | 30.98 mV (fast_hot, 2.5 GHz LO)          | >= 25 mV          | every corner             | core, pre_layout=1 | band_pre_layout | met on the schematic           |
+| Row                                | Figure                               | Limit        | Corner                   | View                         | Bench           | Result                                     |
+|------------------------------------|--------------------------------------|--------------|--------------------------|------------------------------|-----------------|--------------------------------------------|
+| function_typical                   | 36.01 mV (2.5 GHz LO)                | >= 25 mV     | typical                  | assembled core               | band            | met on the schematic                       |
+| function                           | 31.60 mV (fast_hot, 2.5 GHz LO)      | >= 25 mV     | every corner             | assembled core               | band            | met on the schematic                       |
+| gain                               | 32.27 mV (fast_hot)                  | >= 25 mV     | every corner             | assembled core               | tone            | met on the schematic                       |
+| rejection                          | 21.92 dB (slow_cold)                 | >= 19 dB     | every corner             | assembled core               | tone            | met on the schematic                       |
+| supply_rejection                   | 7.2e-4 mV (fast_hot)                 | <= 3 mV      | every corner             | assembled core               | zero            | met on the schematic                       |
+| supply_rejection_mismatch          | 0.147 mV (sample 20)                 | <= 3 mV      | typical, 20 samples      | assembled core               | zero            | met on the schematic                       |
+| offset                             | 8.54 mV (mean plus 3 sigma)          | within 12 mV | typical, 20 samples      | assembled core               | zero            | met on the schematic                       |
+| power                              | 0.448 mW                             | <= 1.5 mW    | typical                  | assembled core               | frame           | met on the schematic                       |
+| dynamic_range                      | 66.70 dB (fast_hot)                  | >= 44 dB     | every corner             | model                        | model           | met on the schematic                       |
+| model_agreement                    | -1.14% (fast_hot)                    | within 10%   | every corner             | model                        | tone            | met on the schematic                       |
+| dynamic_range_1mhz                 | 72.02 dB (fast_hot)                  | >= 50 dB     | every corner             | model                        | model           | met on the schematic (stretch)             |
+| compression                        | -9.52 dBm (slow_cold)                | >= -12 dBm   | every corner             | assembled core               | p1db            | met on the schematic (stretch)             |
+| logic_bench                        | 0 failures                           | 0            | one run                  | RTL                          | logic           | met                                        |
+| logic_reset                        | 0 unknown output bits                | 0            | one run                  | RTL                          | logic           | met                                        |
+| logic_setup_slack                  | 1.329 ns (slow Liberty corner)       | >= 0 ns      | slow and fast, 5% derate | flow                         | flow            | met                                        |
+| logic_hold_slack                   | 0.182 ns (fast Liberty corner)       | >= 0 ns      | slow and fast, 5% derate | flow                         | flow            | met                                        |
+| logic_route                        | 0 violations                         | 0            | one run                  | flow                         | flow            | met                                        |
+| modes_output (own)                 | 46.94 mV (fast_hot, 50 MHz LO)       | >= 25 mV     | every corner             | assembled core               | modes           | met on the schematic                       |
+| modes_agreement (own)              | +0.56% (typical, 50 MHz LO)          | within 10%   | every corner             | assembled core               | modes           | met on the schematic                       |
+| function_pre_layout (own)          | 30.75 mV (fast_hot, 2.5 GHz LO)      | >= 25 mV     | every corner             | core, pre_layout=1           | band_pre_layout | met on the schematic                       |
+| supply_band_model (own)            | 0.132 mV (typical, at the LO)        | <= 3 mV      | every corner             | model                        | supply          | met on the schematic                       |
+| supply_band_model_mismatch (own)   | 0.711 mV (sample 16, at the LO)      | <= 3 mV      | typical, 20 samples      | model                        | supply          | met on the schematic                       |
+| supply_band_stretch (own)          | 0.711 mV (sample 16, at the LO)      | <= 0.3 mV    | typical, 20 samples      | model                        | supply          | missed on the schematic (stretch), pending |
+| supply_lo (own)                    | 0.081 mV (typical)                   | <= 3 mV      | every corner             | assembled core               | supply_lo       | met on the schematic                       |
+| supply_lo_mismatch (own)           | 0.334 mV (sample 3)                  | <= 3 mV      | typical, 3 samples       | assembled core               | supply_lo       | met on the schematic                       |
+| supply_lo_agreement (own)          | +0.087 (slow_cold)                   | -1 to +1     | every corner             | model against assembled core | supply_lo       | met on the schematic                       |
+| supply_lo_agreement_mismatch (own) | +0.330 (sample 2)                    | -1 to +1     | typical, 3 samples       | model against assembled core | supply_lo       | met on the schematic                       |
 
 function_pre_layout stands in for a limit of the sign-off's extraction,
 which gives every extracted device pre_layout=0 and so leaves out the
 gate-to-contact capacitance that Magic does not extract either. It repeats
-the band bench at 2.5 GHz with the assembled core's devices at
-pre_layout=1, and `signoff/pending` lists the item with a reason that
-starts with "tool:".
+the band bench's 90 degree case at 2.5 GHz, the phase of its largest
+output there, with the assembled core's devices at pre_layout=1, and
+`signoff/pending` lists the item with a reason that starts with "tool:".
+
+The supply rows carry the specification's 3 mV across the ripple band,
+because a supply tone near the LO is mixed into the detection band where
+the specification's 50 MHz tone is not. supply_band_model takes the
+model's worst figure over ripple frequencies from 1 MHz to 2.6 GHz, and
+supply_lo the transistors' with the tone 2 MHz under the LO, where the model
+is checked against them in the same run (agreement: the model less the
+transistors over the larger of 25% of theirs and 0.05 mV). Both add the
+pair's n-well junction, which the kit's Magic deck does not extract
+(`signoff/pending`, item nwell). The 0.3 mV stretch goal is missed on 5 of
+the 20 samples and stands in the pending list with its attempts, which the
+failure note on the supply tone near the LO records.
 
 The assembled core has its own configuration (`signoff/core.toml`: DRC with
 the kit's KLayout deck, LVS with Magic and Netgen, a placement fault, and
@@ -78,7 +97,7 @@ and fold nodes.
 
 | Row     | Figure over the corners            | Limit     | Area      | Result |
 |---------|------------------------------------|-----------|-----------|--------|
-| core_gm | 0.518 to 0.675 mS (eta 0.572 to 0.650; 0.536 to 0.610 at pre_layout=1) | >= 0.45 mS | 6,200 um2 | met |
+| core_gm | 0.513 to 0.668 mS (eta 0.566 to 0.642; 0.531 to 0.603 at pre_layout=1) | >= 0.45 mS | 6,197 um2 | met |
 
 Each drawn leaf also has its own configuration in `signoff/` (DRC with the
 kit's KLayout deck, LVS with Magic and Netgen, and one row on the leaf's
@@ -89,33 +108,37 @@ sources, and the areas from the CI run.
 | Leaf        | Row               | Figure over the corners | Limit           | Area      |
 |-------------|-------------------|-------------------------|-----------------|-----------|
 | tail_mirror | tail_current      | 134.3 to 138.9 uA       | 130 to 146 uA   | 1207 um2  |
-| gm          | pair_gm           | 0.977 to 1.206 mS       | >= 0.93 mS      | 223 um2   |
+| gm          | pair_gm           | 0.977 to 1.206 mS       | >= 0.93 mS      | 248 um2   |
 | fold        | sink_current      | 108.8 to 119.3 uA       | 98 to 126 uA    | 1101 um2  |
 | quad        | switch_vgs        | 0.282 to 0.444 V        | 0.25 to 0.65 V  | 309 um2   |
 | reset       | switch_resistance | 39.3 to 65.9 ohm        | <= 80 ohm       | 279 um2   |
 
 The same run gave these figures at each corner.
 
-| Figure (bench)                                 | typical   | slow_cold | fast_hot  |
-|------------------------------------------------|-----------|-----------|-----------|
-| On-frequency output, 50 MHz LO (band)          | 65.0 mV   | 66.0 mV   | 64.2 mV   |
-| On-frequency output, 2.5 GHz LO (band)         | 36.3 mV   | 40.2 mV   | 31.8 mV   |
-| Same at pre_layout=1 (band_pre_layout)         | 35.5 mV   | 39.2 mV   | 31.0 mV   |
-| On-frequency output, 2.4 GHz LO (tone)         | 36.9 mV   | 40.5 mV   | 32.7 mV   |
-| Output 10 MHz off the LO (tone)                | 2.86 mV   | 3.24 mV   | 2.42 mV   |
-| Rejection (tone)                               | 22.2 dB   | 21.9 dB   | 22.6 dB   |
-| Input 1 dB compression (p1db)                  | above -8 dBm | -9.5 dBm | above -8 dBm |
-| Loads under VDD as the window opens            | 3.0 mV    | 3.7 mV    | 2.5 mV    |
-| Model's on-frequency output (tone)             | 36.65 mV  | 40.23 mV  | 32.32 mV  |
-| Dynamic range, 4 MHz (model)                   | 67.73 dB  | 67.94 dB  | 66.80 dB  |
-| Noise estimate at the IF port (model)          | 53.8 uV   | 46.9 uV   | 61.5 uV   |
-| Core's RF current at 2.5 GHz (core)            | 0.612 mS  | 0.675 mS  | 0.518 mS  |
+| Figure (bench, view)                                   | typical   | slow_cold | fast_hot  |
+|--------------------------------------------------------|-----------|-----------|-----------|
+| On-frequency output, 50 MHz LO (band, assembled core)  | 65.0 mV   | 66.0 mV   | 64.2 mV   |
+| On-frequency output, 2.5 GHz LO (band, assembled core) | 36.0 mV   | 39.9 mV   | 31.6 mV   |
+| Same at pre_layout=1, 90 degrees (band_pre_layout)     | 35.2 mV   | 38.8 mV   | 30.7 mV   |
+| On-frequency output, 2.4 GHz LO (tone, assembled core) | 36.4 mV   | 40.3 mV   | 32.3 mV   |
+| Output 10 MHz off the LO (tone, assembled core)        | 2.83 mV   | 3.23 mV   | 2.40 mV   |
+| Rejection (tone, assembled core)                       | 22.2 dB   | 21.9 dB   | 22.6 dB   |
+| Input 1 dB compression (p1db, assembled core)          | -7.7 dBm  | -9.5 dBm  | -6.5 dBm  |
+| Loads under VDD as the window opens (zero, assembled core) | 3.0 mV | 3.7 mV  | 2.5 mV    |
+| Supply figure, 50 MHz ripple (zero, assembled core)    | 6.3e-4 mV | 6.0e-4 mV | 7.2e-4 mV |
+| Supply figure, 2 MHz under the LO (supply_lo, assembled core) | 0.081 mV | 0.076 mV | 0.078 mV |
+| Model's supply figure at the LO (supply, model)        | 0.132 mV  | 0.126 mV  | 0.126 mV  |
+| Model's on-frequency output (tone, model)              | 36.16 mV  | 39.97 mV  | 31.90 mV  |
+| Dynamic range, 4 MHz (model)                           | 67.63 dB  | 67.90 dB  | 66.70 dB  |
+| Noise estimate at the IF port (model)                  | 53.7 uV   | 46.8 uV   | 61.4 uV   |
+| Core's RF current at 2.5 GHz (core, assembled core)    | 0.606 mS  | 0.668 mS  | 0.513 mS  |
 
-The compression search stops at -8 dBm, so "above -8 dBm" means that the gain
-had not fallen 1 dB there. The frame bench, which starts with a whole 40-cycle
-reset and holds for the frame's 8 cycles, held -36.85 mV for the tone case of
-45 degrees, where the tone bench's short start and 2-cycle hold gave
--36.93 mV for the same case (0.2% apart).
+The compression search of the p1db bench steps on by 4 dB past -12 dBm
+until the gain has fallen 1 dB, so every corner has a transistor figure.
+The frame bench, which starts with a whole 40-cycle reset and holds for the
+frame's 8 cycles, held -36.35 mV for the tone case of 45 degrees, where the
+tone bench's short start and 2-cycle hold gave -36.43 mV for the same case
+(0.2% apart).
 
 ## 2 Set-up
 
@@ -171,45 +194,49 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 111.3
-CPU-minutes (user plus system, 6599 s and 79 s, from `/usr/bin/time -v bash
-.ci/run`) and 18.9 minutes of wall time on a machine with 8 cores, within
+The whole `.ci/run` on a clean clone with an empty HOME took 136.9
+CPU-minutes (user plus system, 8116 s and 100 s, from `/usr/bin/time -v bash
+.ci/run`) and 20.2 minutes of wall time on a machine with 8 cores, within
 the budget of 150 CPU-minutes that a CI machine with 2 cores and 120 minutes
 needs. The benches' share of that run, summed from the CPU time of each
-ngspice case (`cpu.txt` in each run folder), is listed below. One
-whole-frame transient at a 2.4 GHz LO took about 49 s at the tone cases'
-20 ps step bound, a zero case about 36 s at its 30 ps bound, and one at a
+ngspice case and block run (`cpu.txt` in each run folder), is listed below.
+One whole-frame transient at a 2.4 GHz LO took about 55 s at the tone cases'
+20 ps step bound, a zero case about 40 s at its 30 ps bound, and one at a
 50 MHz LO about 10 s.
 
-| Bench                                        | Runs | Transients | CPU-minutes |
-|----------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)              | 23   | 69         | 41.0        |
-| tone (transients only)                       | 3    | 24         | 19.5        |
-| band (2 LO frequencies)                      | 6    | 24         | 11.2        |
-| band_pre_layout (2.5 GHz)                    | 3    | 12         | 9.4         |
-| band, the planted fault's 2 runs at typical  | 2    | 8          | 3.8         |
-| p1db                                         | 3    | 9          | 7.4         |
-| modes                                        | 3    | 12         | 4.3         |
-| frame                                        | 1    | 1          | 2.7         |
-| the rest (below)                             |      |            | 12.0        |
+| Bench                                           | Runs | Transients | CPU-minutes |
+|-------------------------------------------------|------|------------|-------------|
+| zero (3 corners and 20 samples)                 | 23   | 69         | 45.7        |
+| tone (transients only)                          | 3    | 24         | 21.9        |
+| band (2 LO frequencies)                         | 6    | 24         | 12.2        |
+| supply_lo (3 corners and 3 samples), cases      | 6    | 18         | 11.7        |
+| supply_lo, the model's check                    | 6    |            | 1.9         |
+| supply (3 corners and 20 samples), block runs   | 23   |            | 8.1         |
+| p1db                                            | 3    | 11         | 9.4         |
+| modes                                           | 3    | 12         | 4.5         |
+| band_pre_layout (2.5 GHz, one phase)            | 3    | 3          | 2.7         |
+| frame                                           | 1    | 1          | 2.7         |
+| the planted faults' cases (reset_on_hold)       | 3    | 3          | 2.3         |
+| the rest (below)                                |      |            | 13.8        |
 
 The rest is not timed one by one in the CI run. It holds the model's block
 runs in the tone bench (3 corners), the model bench (3 corners) and the
 planted model fault (the model bench again at 3 corners), each about a
 minute and a half of CPU a corner in runs by hand; the OpenROAD flow (about
-1.8 CPU-minutes in runs by hand); the logic bench and its planted fault
-(seconds); the core's and the five leaves' configurations; pytest, with
-its Magic runs of the placement check; and the netlists, layout and
-sequencer build.
+1.8 CPU-minutes in runs by hand); the logic bench and its two planted faults
+(seconds); the core's and the five leaves' configurations; pytest, with its
+Magic runs of the placement check; the coupling check; and the netlists,
+layout and sequencer build.
 
-Two CI runs just before, of the same circuit and benches (the later one
-differing only in documentation, test file names and one bench script),
-gave the same figures in 134.5 and 116.1 CPU-minutes (22.4 and 19.5 minutes
-of wall time), the first while this machine was busier. The last CI run with the five leaves joined by ideal
-wires, without band_pre_layout, took 101.3 CPU-minutes. The CPU time of the
-same work moves with this machine's load by 10% or more (see the failure
-note on the extracted core's run time), so the budget's margin is counted
-from the slower run: 134.5 CPU-minutes leave 10% of the 150 in hand.
+The savings came before the new cases: the pre_layout stand-in runs one
+phase instead of four (about 7 CPU-minutes), the near-LO cases run at the
+zero bench's step bound (about 5), and the reset fault is aimed at the
+one-phase row (about 1.5). The run before this one, identical but for the
+stand-in's phase (45 against 90 degrees), took 143.5 CPU-minutes and 21.2
+minutes of wall time. The CPU time of the same work moves with this
+machine's load by 10% or more (see the failure note on the extracted core's
+run time), so the margin is thin: 143.5 CPU-minutes leave 4% of the 150 in
+hand.
 
 ## 4 Layout of the repository
 
@@ -217,9 +244,9 @@ from the slower run: 134.5 CPU-minutes leave 10% of the 150 in hand.
 |----------|-----------------------------------------------------------------------|
 | design   | xschem leaves, `core.spice` and `bhanu.spice` above them              |
 | logic    | window sequencer, co-simulation wrapper, coefficient table and its generator, testbenches (`logic/tb`) |
-| model    | the error-and-noise model, its block-run decks and its sweeps         |
+| model    | the error-and-noise model with its supply path, its block-run decks and its sweeps |
 | flow     | the sequencer's OpenROAD flow script, configuration and constraints   |
-| benches  | bench stimulus, the case runner, the measurements, the block runs and the leaf benches |
+| benches  | bench stimulus, the case runner, the measurements, the helpers shared with the model and flow, the n-well and pre_layout stand-ins, the block runs and the leaf benches |
 | layout   | Magic script of the core leaves and the assembled core, their corners, the placement check, the coupling record and the plot script |
 | signoff  | sign-off configurations (whole IP, assembled core and each drawn leaf), the locked limits and the pending list |
 | tests    | pytest tests, test inputs (cases) and planted faults (faults)         |
