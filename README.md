@@ -194,30 +194,30 @@ in the design review.
 
 ## 3 CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 136.9
-CPU-minutes (user plus system, 8116 s and 100 s, from `/usr/bin/time -v bash
-.ci/run`) and 20.2 minutes of wall time on a machine with 8 cores, within
+The whole `.ci/run` on a clean clone with an empty HOME took 128.8
+CPU-minutes (user plus system, 7630 s and 96 s, from `/usr/bin/time -v bash
+.ci/run`) and 19.1 minutes of wall time on a machine with 8 cores, within
 the budget of 150 CPU-minutes that a CI machine with 2 cores and 120 minutes
 needs. The benches' share of that run, summed from the CPU time of each
 ngspice case and block run (`cpu.txt` in each run folder), is listed below.
-One whole-frame transient at a 2.4 GHz LO took about 55 s at the tone cases'
-20 ps step bound, a zero case about 40 s at its 30 ps bound, and one at a
+One whole-frame transient at a 2.4 GHz LO took about 50 s at the tone cases'
+20 ps step bound, a zero case about 36 s at its 30 ps bound, and one at a
 50 MHz LO about 10 s.
 
 | Bench                                           | Runs | Transients | CPU-minutes |
 |-------------------------------------------------|------|------------|-------------|
-| zero (3 corners and 20 samples)                 | 23   | 69         | 45.7        |
-| tone (transients only)                          | 3    | 24         | 21.9        |
-| band (2 LO frequencies)                         | 6    | 24         | 12.2        |
-| supply_lo (3 corners and 3 samples), cases      | 6    | 18         | 11.7        |
+| zero (3 corners and 20 samples)                 | 23   | 69         | 41.6        |
+| tone (transients only)                          | 3    | 24         | 20.1        |
+| band (2 LO frequencies)                         | 6    | 24         | 12.5        |
+| supply_lo (3 corners and 3 samples), cases      | 6    | 18         | 8.5         |
 | supply_lo, the model's check                    | 6    |            | 1.9         |
-| supply (3 corners and 20 samples), block runs   | 23   |            | 8.1         |
-| p1db                                            | 3    | 11         | 9.4         |
-| modes                                           | 3    | 12         | 4.5         |
-| band_pre_layout (2.5 GHz, one phase)            | 3    | 3          | 2.7         |
-| frame                                           | 1    | 1          | 2.7         |
-| the planted faults' cases (reset_on_hold)       | 3    | 3          | 2.3         |
-| the rest (below)                                |      |            | 13.8        |
+| supply (3 corners and 20 samples), block runs   | 23   |            | 7.4         |
+| p1db                                            | 3    | 11         | 9.1         |
+| modes                                           | 3    | 12         | 4.4         |
+| band_pre_layout (2.5 GHz, one phase)            | 3    | 3          | 2.5         |
+| frame                                           | 1    | 1          | 2.6         |
+| the planted faults' cases (reset_on_hold)       | 3    | 3          | 2.6         |
+| the rest (below)                                |      |            | 15.6        |
 
 The rest is not timed one by one in the CI run. It holds the model's block
 runs in the tone bench (3 corners), the model bench (3 corners) and the
@@ -231,12 +231,13 @@ layout and sequencer build.
 The savings came before the new cases: the pre_layout stand-in runs one
 phase instead of four (about 7 CPU-minutes), the near-LO cases run at the
 zero bench's step bound (about 5), and the reset fault is aimed at the
-one-phase row (about 1.5). The run before this one, identical but for the
-stand-in's phase (45 against 90 degrees), took 143.5 CPU-minutes and 21.2
-minutes of wall time. The CPU time of the same work moves with this
-machine's load by 10% or more (see the failure note on the extracted core's
-run time), so the margin is thin: 143.5 CPU-minutes leave 4% of the 150 in
-hand.
+one-phase row (about 1.5). Two runs just before, of the same circuit and
+benches (the first with the stand-in at 45 degrees, the second differing
+from this one only in documentation), gave the same figures in 143.5 and
+136.9 CPU-minutes (21.2 and 20.2 minutes of wall time). The CPU time of the
+same work moves with this machine's load by 10% or more (see the failure
+note on the extracted core's run time), so the margin is counted from the
+slowest run: 143.5 CPU-minutes leave 4% of the 150 in hand.
 
 ## 4 Layout of the repository
 
